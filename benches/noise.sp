@@ -1,0 +1,64 @@
+noise: ENC at Cd = 1 pF, Rg code 0, 20 ns CR-RC weighting (figure noise.enc_1p_e)
+* The whole channel on transistors, awake and static (PWR high, RST low, latch clock low, DAC at
+* code 32). .noise gives the output noise after a noiseless CR-RC shaper (tau = 20 ns) behind
+* AOUT; the gain per electron comes from a 15k e- transient through the same shaper in the same
+* run. ENC = rms noise / (shaper peak per electron). The shaper is built of controlled sources
+* (a G element across its own nodes is a noiseless resistor), so it adds no noise.
+* `make enc CD=.. RG=..` runs this deck with other values of cd, b0, b1, b2 (signoff sim --at):
+* it prints enc_e at every point, and the row's figure enc_1p_e only at 1 pF, code 0.
+.include $ROOT/blocks/core.spice
+.include $ROOT/blocks/channel.spice
+.param cd=1p b0=0 b1=0 b2=0 qe=15000
+Vdd vdd 0 {vdd}
+Iref iref 0 10u
+Vpwr pwr 0 {vdd}
+Vrst rst 0 0
+Vclk clk 0 0
+Vth vth 0 0.3
+Vr0 rg0 0 {b0*vdd}
+Vr1 rg1 0 {b1*vdd}
+Vr2 rg2 0 {b2*vdd}
+Vd0 d0 0 0
+Vd1 d1 0 0
+Vd2 d2 0 0
+Vd3 d3 0 0
+Vd4 d4 0 0
+Vd5 d5 0 {vdd}
+Cd in 0 {cd}
+* the point, as voltages, so that the control section can name the figure
+Vcdp cdp 0 {cd*1e12}
+Vcodep codep 0 {b0 + 2*b1 + 4*b2}
+Iin in 0 DC 0 AC 1 PULSE(0 {qe*1.602177e-19/100p} 20n 10p 10p 90p 1)
+X1 in aout hit vth clk pwr rst rg0 rg1 rg2 iref d0 d1 d2 d3 d4 d5 vdd 0 channel
+Cmon aout 0 0.5p
+* noiseless CR-RC, tau = 20 ns: buffer, C-R differentiator, R-C integrator
+Eb sb 0 aout 0 1
+Csd sb sd 1p
+Gsd sd 0 sd 0 50u
+Esi si 0 sd 0 1
+Gsi 0 so si 0 50u
+Gso so 0 so 0 50u
+Cso so 0 1p
+.control
+op
+let cd_pf = v(cdp)
+let rg_code = v(codep)
+save v(so)
+tran 20p 200n
+meas tran so0 find v(so) at=19.9n
+meas tran sopk max v(so) from=20n to=200n
+let gain_v_per_e = (sopk - so0)/15000
+save all
+noise v(so) Iin dec 20 1e3 3e9 1
+setplot noise2
+let enc_e = onoise_total/tran1.gain_v_per_e
+print op1.cd_pf op1.rg_code tran1.gain_v_per_e onoise_total enc_e
+set filetype=ascii
+write noise2.raw
+* the row's figure only at its point: Cd = 1 pF, Rg code 0
+if (abs(op1.cd_pf - 1) < 1e-6) & (op1.rg_code = 0)
+  let enc_1p_e = enc_e
+  print enc_1p_e
+end
+.endc
+.end

@@ -1,0 +1,49 @@
+power: active power at typical and power-down supply current (figures power.active_mw, power.sleep_ua)
+* The whole channel on transistors with the calibration logic (d_cosim), Cd = 1 pF, Rg code 0.
+* It starts from the sleep operating point: EN low, IREF off, and CLK running at 100 MHz through
+* the sleep [R7]. Sleep current: the channel's supply current averaged over 200 ns (50-250 ns).
+* EN rises at 0.3 us (IREF follows it); the logic wakes and calibrates the channel; active power:
+* the channel's supply power averaged over the 500 ns after READY rises. VTH comes from a replica
+* front on its own supply and IREF, never in these figures [R9]. The logic's own clock power is
+* not in ngspice (the datasheet adds the flow's figure).
+.include $ROOT/blocks/core.spice
+.include $ROOT/blocks/channel.spice
+.include $ROOT/benches/logic.inc
+Vdd vdd 0 {vdd}
+Ven en 0 PWL(0 0 300n 0 300.1n {vdd})
+Vcal cal_en 0 {vdd}
+Biref iref 0 I = 10u * v(en) / {vdd}
+Vclk clk 0 PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
+Vr0 rg0 0 0
+Vr1 rg1 0 0
+Vr2 rg2 0 0
+Cd in 0 1p
+X1 in aout hit vth clk pwr rst rg0 rg1 rg2 iref d0 d1 d2 d3 d4 d5 vdd 0 channel
+Cmon aout 0 0.5p
+* replica front: own supply and IREF, always on (R9)
+Vddr vddr 0 {vdd}
+Irefr irefr 0 10u
+Xrb irefr vddr slpr vbpr vblsr vbsfr vbprer vbdacr vddr 0 bias
+Xrc inr csaoutr rg0 rg1 rg2 vbpr 0 slpr vddr 0 core
+Xrs csaoutr aoutr vblsr vbsfr vddr 0 shifter
+Cdr inr 0 1p
+Cmr aoutr 0 0.5p
+Rlp aoutr vlp 1Meg
+Clp vlp 0 1p
+* dVth follows READY's edge (a smooth function of v(ready): no step for the solver)
+Bvth vth 0 V = v(vlp) + 1.6m * v(ready) / {vdd}
+.control
+set noaskquit
+save i(Vdd) v(ready) v(vdd)
+tran 10n 3u 0 0.5n
+meas tran isleep avg i(Vdd) from=50n to=250n
+let sleep_ua = -isleep*1e6
+meas tran tready when v(ready)=0.6 rise=1
+let tend = tready + 500e-9
+meas tran iact avg i(Vdd) from=$&tready to=$&tend
+meas tran vddv find v(vdd) at=100n
+print sleep_ua
+let active_mw = -iact*1e3*vddv
+print active_mw
+.endc
+.end

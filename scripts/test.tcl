@@ -1,0 +1,37 @@
+# test.tcl: `make test`, the project's test (CI runs it through .ci/run).
+# Builds everything from source, runs `signoff run` whole on each configuration in signoff/,
+# prints signoff/pending, and fails on SIGNOFF FAIL or SIGNOFF ERROR (or any other exit but 0).
+# Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the pending list.
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+proc run {args} {
+    puts "+ [join $args]"
+    set chan [open |[list {*}$args 2>@1] r]
+    set last ""
+    while {[gets $chan line] >= 0} { puts $line; flush stdout; if {[string trim $line] ne ""} { set last $line } }
+    set rc [expr {[catch {close $chan}] ? 1 : 0}]
+    return [list $rc $last]
+}
+set start [clock seconds]
+lassign [run make rtl] rc
+if {$rc} { puts stderr "make test: the build failed"; exit 1 }
+set configs {}
+foreach path [lsort [glob signoff/*.toml]] {
+    if {![string match *.limits.toml $path]} { lappend configs $path }
+}
+if {![llength $configs]} { puts stderr "make test: no configuration in signoff/"; exit 1 }
+set passed 0; set failed 0; set verdicts {}
+foreach config $configs {
+    lassign [run signoff run $config] rc last
+    lappend verdicts "$config: $last"
+    if {$rc || ![regexp {^SIGNOFF (PASS|OPEN)} $last]} { incr failed } else { incr passed }
+}
+puts "\nsignoff/pending (what is not met or not built yet, with its reason):"
+if {[file exists signoff/pending]} {
+    set f [open signoff/pending]; puts [string trimright [read $f]]; close $f
+} else { puts "(none)" }
+puts "\nverdicts:"
+foreach v $verdicts { puts "  $v" }
+puts "time: [expr {[clock seconds] - $start}] s"
+puts "configurations: $passed passed, $failed failed"
+exit [expr {$failed ? 1 : 0}]
