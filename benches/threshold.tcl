@@ -21,13 +21,13 @@
 #      calibration logic (d_cosim), CLK at 100 MHz, PWR high from the bench, VTH = the replica's
 #      level + dVth:
 #      a. logic EN low, DAC at code 32 (raw): a servo on dVth finds the trip point. Each cycle
-#         dVth moves a step up when HIT = 1 and down when HIT = 0: 0.1 mV steps for 20 cycles from
-#         run 1's preamplifier balance, then 0.02 mV (0.05 LSB) for 30; the trip point is dVth
-#         averaged over the last 20 cycles.
+#         dVth moves a step up when HIT = 1 and down when HIT = 0: 0.1 mV steps for 40 cycles from
+#         run 1's preamplifier balance (a reach of +-4.6 mV, for the latch's own offset), then
+#         0.02 mV (0.05 LSB) for 30; the trip point is dVth averaged over the last 20 cycles.
 #      b. logic EN high: reset, settling wait, search and vote, with trrandom noise of run 1's
 #         sizes on VTH (the comparator sees AOUT - VTH), until READY.
-#      c. from 20 ns after READY, noise off: the servo again from dVth = 0 finds the trip point with
-#         the calibrated code; the run stops when it is done.
+#      c. from 20 ns after READY, noise off: the servo again from dVth = 0 (0.1 mV for 40 cycles,
+#         0.02 mV for 30) finds the trip point with the calibrated code; the run stops when done.
 #   The threshold is the charge that reaches the trip point with dVth at its nominal +1.6 mV:
 #   thr = (1.6 mV - trip) / G_q, in electrons (nominal 3000 e-).
 # Also printed: LSB and range at AOUT [R5], the code, the noise sizes, the run time [R10].
@@ -151,7 +151,7 @@ foreach name {v_csaout v_aout v_rep sig_slow_v sig_fast_v lsb_mv range_lo_mv ran
 }
 
 # ---- run 2: raw trip point, calibration with noise, calibrated trip point
-set t_cal 550e-9
+set t_cal 750e-9
 set dv0 [expr {$r1(bal32_rel_mv) * 1e-3}]
 set f [open [file join $dir cal.sp] w]
 puts $f "threshold, run 2: raw trip point, calibration, calibrated trip point
@@ -166,38 +166,43 @@ Vcal cal_en 0 {vdd}
 $blocks
 * CSAOUT at run 1's level (the core's output, low-ohmic)
 Vcs csaout 0 $r1(v_csaout)
-* servo 1 (raw): 0.1 mV a cycle for 20 cycles, then 0.02 mV for 30 (current into 1 pF for 10 ns)
-Vg1 g1 0 PWL(0 0 20n 0 21n 1e-8 220n 1e-8 221n 2e-9 520n 2e-9 521n 0)
+* servo 1 (raw): 0.1 mV a cycle for 40 cycles, then 0.02 mV for 30 (current into 1 pF for 10 ns);
+* the 1 GOhm to the start value holds it at the operating point (1 ms, far longer than the run)
+Vg1 g1 0 PWL(0 0 20n 0 21n 1e-8 420n 1e-8 421n 2e-9 720n 2e-9 721n 0)
 Bs1 0 vs1 I = v(g1) * (2 * v(hit) / {vdd} - 1)
 Cs1 vs1 0 1p
-Rs1 vs1 vs1i 1e12
+Rs1 vs1 vs1i 1e9
 Vs1i vs1i 0 $dv0
 * time since READY
 Btr 0 tr I = v(ready) / {vdd}
 Ctr tr 0 1
 Rtr tr 0 1e15
 * servo 2 (calibrated): from 20 ns after READY, 0.1 mV for 20 cycles, then 0.02 mV for 30
-Bs2 0 vs2 I = pwl(v(tr), 0, 0, 20n, 0, 21n, 1e-8, 220n, 1e-8, 221n, 2e-9, 520n, 2e-9, 521n, 0) * (2 * v(hit) / {vdd} - 1)
+Bs2 0 vs2 I = pwl(v(tr), 0, 0, 20n, 0, 21n, 1e-8, 420n, 1e-8, 421n, 2e-9, 720n, 2e-9, 721n, 0) * (2 * v(hit) / {vdd} - 1)
 Cs2 vs2 0 1p
-Rs2 vs2 0 1e12
+Rs2 vs2 0 1e9
+* a 30 uV rms dither, a new value at each falling CLK edge (as the other noise), always on: the servos sit at the latch's balance, where a noise-free
+* latch can stall the solver ('timestep too small'); averaged over 20 cycles it moves a trip point
+* by ~7 uV rms, far below the 0.02 mV step
+Vdi di 0 DC 0 TRRANDOM(2 10n 0 30u 0)
 * decision noise during the calibration, sized by run 1
 Vnf nf 0 DC 0 TRRANDOM(2 10n 0 $r1(sig_fast_v) 0)
 Vns ns 0 DC 0 TRRANDOM(2 200n 0 $r1(sig_slow_v) 0)
 * windows as PWL gates and v(ready)/vdd (smooth, so the solver sees no step)
 Vga ga 0 PWL(0 1 [expr {$t_cal - 1e-9}] 1 $t_cal 0)
-Bvth vth 0 V = $r1(v_rep) + v(vs1) * v(ga) + (v(nf) + v(ns)) * (1 - v(ga)) * (1 - v(ready) / {vdd}) + v(vs2) * v(ready) / {vdd}
+Bvth vth 0 V = $r1(v_rep) + v(di) + v(vs1) * v(ga) + (v(nf) + v(ns)) * (1 - v(ga)) * (1 - v(ready) / {vdd}) + v(vs2) * v(ready) / {vdd}
 .control
 set noaskquit
 save v(aout) v(vs1) v(vs2) v(ready) v(tr) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
-stop when v(tr) > 530n
+stop when v(tr) > 730n
 tran 10n 4u 0 0.5n
 meas tran v_aout2 find v(aout) at=0
-meas tran trip_raw avg v(vs1) from=320n to=520n
+meas tran trip_raw avg v(vs1) from=520n to=720n
 meas tran t_rdy when v(ready)=0.5 rise=1
-let tfrom = t_rdy + 320n
-let tto = t_rdy + 520n
+let tfrom = t_rdy + 520n
+let tto = t_rdy + 720n
 meas tran trip_cal avg v(vs2) from=\$&tfrom to=\$&tto
-let tend = t_rdy + 525n
+let tend = t_rdy + 725n
 meas tran b0 find v(d0) at=\$&tend
 meas tran b1 find v(d1) at=\$&tend
 meas tran b2 find v(d2) at=\$&tend
@@ -222,10 +227,10 @@ set trip_raw [value $t2 trip_raw_mv]
 set trip_cal [value $t2 trip_cal_mv]
 set code [value $t2 code]
 set t_ready [value $t2 t_ready_us]
-if {abs($trip_raw - $r1(bal32_rel_mv)) > 1.9} {
+if {abs($trip_raw - $r1(bal32_rel_mv)) > 4.3} {
     puts stderr "threshold: the raw servo ended at its reach ([format %.3f $trip_raw] mV against a start of [format %.3f $r1(bal32_rel_mv)] mV)"; exit 1
 }
-if {abs($trip_cal) > 1.9} {
+if {abs($trip_cal) > 4.3} {
     puts stderr "threshold: the calibrated servo ended at its reach ([format %.3f $trip_cal] mV)"; exit 1
 }
 set secs [expr {([clock milliseconds] - $start) / 1000.0}]
