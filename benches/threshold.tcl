@@ -181,13 +181,20 @@ Rtr tr 0 1e15
 Bs2 0 vs2 I = pwl(v(tr), 0, 0, 20n, 0, 21n, 1e-8, 420n, 1e-8, 421n, 2e-9, 720n, 2e-9, 721n, 0) * (2 * v(hit) / {vdd} - 1)
 Cs2 vs2 0 1p
 Rs2 vs2 0 1e9
-* a 30 uV rms dither, a new value at each falling CLK edge (as the other noise), always on: the servos sit at the latch's balance, where a noise-free
-* latch can stall the solver ('timestep too small'); averaged over 20 cycles it moves a trip point
-* by ~7 uV rms, far below the 0.02 mV step
-Vdi di 0 DC 0 TRRANDOM(2 10n 0 30u 0)
-* decision noise during the calibration, sized by run 1
-Vnf nf 0 DC 0 TRRANDOM(2 10n 0 $r1(sig_fast_v) 0)
-Vns ns 0 DC 0 TRRANDOM(2 200n 0 $r1(sig_slow_v) 0)
+* a 30 uV rms dither, always on: the servos sit at the latch's balance, where a noise-free latch
+* can stall the solver; averaged over 20 cycles it moves a trip point by ~7 uV rms, far below the
+* 0.02 mV step. Decision noise during the calibration, sized by run 1. Each trrandom source holds a
+* value for its period (new values at falling CLK edges) and is smoothed by an RC of 0.3 ns, so its
+* steps reach VTH as ramps (a raw trrandom step stalls the solver with 'timestep too small').
+Vdir dir 0 DC 0 TRRANDOM(2 10n 0 30u 0)
+Rdi dir di 1k
+Cdi di 0 0.3p
+Vnfr nfr 0 DC 0 TRRANDOM(2 10n 0 $r1(sig_fast_v) 0)
+Rnf nfr nf 1k
+Cnf nf 0 0.3p
+Vnsr nsr 0 DC 0 TRRANDOM(2 200n 0 $r1(sig_slow_v) 0)
+Rns nsr ns 1k
+Cns ns 0 0.3p
 * windows as PWL gates and v(ready)/vdd (smooth, so the solver sees no step)
 Vga ga 0 PWL(0 1 [expr {$t_cal - 1e-9}] 1 $t_cal 0)
 Bvth vth 0 V = $r1(v_rep) + v(di) + v(vs1) * v(ga) + (v(nf) + v(ns)) * (1 - v(ga)) * (1 - v(ready) / {vdd}) + v(vs2) * v(ready) / {vdd}

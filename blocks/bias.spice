@@ -52,6 +52,15 @@
 *     after en at every corner, inside the architecture's 200 ns wake row)
 *   sleep current of bias+disc+dac (CLK running, IREF off, tr.sp): 24.8 / 15.4 / 32.6 / 27.5 /
 *     252 nA (a few hundred nA at ff_1p32_85: met)
+* Mismatch (tt, 24 seeded samples, bench /work/scratch/bias6/benches/ln0.sp: bias alone, IREF
+*   ideal, each line read by a mismatch-free (mm_ok=0) copy of the user's unit, drain at the line;
+*   signoff/mm0.toml rows with statistic = "sigma"), sigma / mean:
+*     vbls 2.4 % (0.123 uA), vbp 2.7 %, vbsf 4.3 %, vbdac 4.3 %, vbpre unit gm 4.8 %,
+*     LSB proxy (vbdac unit current / vbpre unit gm) 7 %
+*   OPEN: targets vbls <= 0.4 %, vbp and vbsf <= 1 %, LSB <= 3 %. This circuit misses all of them.
+*   A reworked block (/work/scratch/bias6/lib/bias.spice: IREF's own composite diode defines vbls
+*   through a loop, no mirror stage) reads vbls 0.18 %, vbp 1.2 %, vbsf 2.7 %, vbdac 1.1 %, LSB 3.2 %
+*   on the same bench, but its wake is not stable yet (-75 % at 100 ns), so it is not installed here.
 .subckt bias iref en slp vbp vbls vbsf vbpre vbdac vdd vss
 * slp = not en (full swing; drives the other blocks' sleep switches)
 XMIP slp en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; min L: a logic inverter
