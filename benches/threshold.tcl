@@ -26,8 +26,10 @@
 #         0.02 mV (0.05 LSB) for 30; the trip point is dVth averaged over the last 20 cycles.
 #      b. logic EN high: reset, settling wait, search and vote, with trrandom noise of run 1's
 #         sizes on VTH (the comparator sees AOUT - VTH), until READY.
-#      c. from 20 ns after READY, noise off: the servo again from dVth = 0 (0.1 mV for 40 cycles,
-#         0.02 mV for 30) finds the trip point with the calibrated code; the run stops when done.
+#      c. from 20 ns after READY, noise off: the servo again (0.1 mV for 40 cycles, 0.02 mV for
+#         30) finds the trip point with the calibrated code, from a start predicted by run 1 (the
+#         code-32 balance moved one LSB a code), so that it also reaches trip points that a code
+#         at the end of the DAC's range leaves far from balance; the run stops when it is done.
 #   The threshold is the charge that reaches the trip point with dVth at its nominal +1.6 mV:
 #   thr = (1.6 mV - trip) / G_q, in electrons (nominal 3000 e-).
 # Also printed: LSB and range at AOUT [R5], the code, the noise sizes, the run time [R10].
@@ -44,11 +46,23 @@ set f [open [file join $dir logic.inc] w]; puts -nonewline $f $inc; close $f
 cd $dir
 set start [clock milliseconds]
 
+set retried {}
 proc ngspice {name} {
-    global dir
+    global dir retried
     set log [file join $dir $name.log]
     catch {exec ngspice -b [file join $dir $name.sp] > $log 2>@1}
     set f [open $log]; set text [read $f]; close $f
+    # A solver stall ("timestep too small", a latch resolving from balance) is run once more with
+    # reltol 1e-3 (another path through the same circuit); the sample's line says so. A second
+    # stall fails the sample.
+    if {[string match "*Timestep too small*" $text]} {
+        set f [open [file join $dir $name.sp]]; set deck [read $f]; close $f
+        set f [open [file join $dir ${name}_retry.sp] w]
+        puts -nonewline $f [string map [list "\nVdd vdd 0 {vdd}\n" "\nVdd vdd 0 {vdd}\n.option reltol=1e-3\n"] $deck]; close $f
+        lappend retried $name
+        catch {exec ngspice -b [file join $dir ${name}_retry.sp] > $log 2>@1}
+        set f [open $log]; set text [read $f]; close $f
+    }
     if {[regexp -line {^.*(Error|error:|aborted|Timestep too small|mismatched).*$} $text err]} {
         puts stderr "threshold: ngspice failed in $name: [string trim $err]"; exit 1
     }
@@ -74,7 +88,7 @@ foreach code {0 24 32 40 63} {
     for {set b 0} {$b < 6} {incr b} {
         append balance_sweeps "alter Vc$b dc = [expr {($code >> $b) & 1 ? $::env(SIGNOFF_VDD) : 0}]\n"
     }
-    append balance_sweeps {dc Vdvs -0.02 0.02 0.0002} \n {let dd = v(xdisc.lp) - v(xdisc.ln)} \n "meas dc bal$code when dd=0\nset b$code = \$&bal$code\n"
+    append balance_sweeps {dc Vdvs -0.06 0.06 0.0003} \n {let dd = v(xdisc.lp) - v(xdisc.ln)} \n "meas dc bal$code when dd=0\nset b$code = \$&bal$code\n"
 }
 set f [open [file join $dir static.sp] w]
 puts $f "threshold, run 1: operating points, noise at AOUT, LSB and range, charge gain
@@ -197,10 +211,15 @@ Rns nsr ns 1k
 Cns ns 0 0.3p
 * windows as PWL gates and v(ready)/vdd (smooth, so the solver sees no step)
 Vga ga 0 PWL(0 1 [expr {$t_cal - 1e-9}] 1 $t_cal 0)
-Bvth vth 0 V = $r1(v_rep) + v(di) + v(vs1) * v(ga) + (v(nf) + v(ns)) * (1 - v(ga)) * (1 - v(ready) / {vdd}) + v(vs2) * v(ready) / {vdd}
+* servo 2 works about a start value: run 1's balance at code 32, moved up by run 1's LSB for each
+* code above 32 that the calibration chose (read from the DAC's inputs; a higher code trips at a
+* higher VTH), so it reaches the trip point even where the
+* code ends at the DAC's range
+Bcs cs2 0 V = $r1(bal32_rel_mv) * 1e-3 + (v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5)) / {vdd} * $r1(lsb_mv) * 1e-3 - 32 * $r1(lsb_mv) * 1e-3
+Bvth vth 0 V = $r1(v_rep) + v(di) + v(vs1) * v(ga) + (v(nf) + v(ns)) * (1 - v(ga)) * (1 - v(ready) / {vdd}) + (v(vs2) + v(cs2)) * v(ready) / {vdd}
 .control
 set noaskquit
-save v(aout) v(vs1) v(vs2) v(ready) v(tr) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+save v(aout) v(vs1) v(vs2) v(cs2) v(ready) v(tr) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 stop when v(tr) > 730n
 tran 10n 4u 0 0.5n
 meas tran v_aout2 find v(aout) at=0
@@ -208,7 +227,8 @@ meas tran trip_raw avg v(vs1) from=520n to=720n
 meas tran t_rdy when v(ready)=0.5 rise=1
 let tfrom = t_rdy + 520n
 let tto = t_rdy + 720n
-meas tran trip_cal avg v(vs2) from=\$&tfrom to=\$&tto
+let vs2t = v(vs2) + v(cs2)
+meas tran trip_cal avg vs2t from=\$&tfrom to=\$&tto
 let tend = t_rdy + 725n
 meas tran b0 find v(d0) at=\$&tend
 meas tran b1 find v(d1) at=\$&tend
@@ -237,14 +257,15 @@ set t_ready [value $t2 t_ready_us]
 if {abs($trip_raw - $r1(bal32_rel_mv)) > 4.3} {
     puts stderr "threshold: the raw servo ended at its reach ([format %.3f $trip_raw] mV against a start of [format %.3f $r1(bal32_rel_mv)] mV)"; exit 1
 }
-if {abs($trip_cal) > 4.3} {
-    puts stderr "threshold: the calibrated servo ended at its reach ([format %.3f $trip_cal] mV)"; exit 1
+set cal_start [expr {$r1(bal32_rel_mv) + ($code - 32) * $r1(lsb_mv)}]
+if {abs($trip_cal - $cal_start) > 4.3} {
+    puts stderr "threshold: the calibrated servo ended at its reach ([format %.3f $trip_cal] mV against a start of [format %.3f $cal_start] mV)"; exit 1
 }
 set secs [expr {([clock milliseconds] - $start) / 1000.0}]
 set gq $r1(gq_mv_per_ke)
 set thr_raw [expr {(1.6 - $trip_raw) / $gq * 1000.0}]
 set thr_cal [expr {(1.6 - $trip_cal) / $gq * 1000.0}]
-puts "sample seed $::env(SIGNOFF_SEED) at $::env(SIGNOFF_CORNER): CSAOUT [format %.4f $r1(v_csaout)] V, AOUT [format %.4f $r1(v_aout)] V, replica [format %.4f $r1(v_rep)] V; G_q [format %.4f $gq] mV/ke-; LSB [format %.4f $r1(lsb_mv)] mV at AOUT, range -[format %.2f $r1(range_lo_mv)] / +[format %.2f $r1(range_hi_mv)] mV; noise at AOUT: slow [format %.1f [expr {$r1(sig_slow_v)*1e6}]] uV, fast [format %.1f [expr {$r1(sig_fast_v)*1e6}]] uV rms; raw trip [format %.3f $trip_raw] mV, calibrated trip [format %.3f $trip_cal] mV at code [expr {int($code)}]; READY [format %.3f $t_ready] us after the logic's EN; [format %.0f $secs] s for both runs (one thread)"
+puts "sample seed $::env(SIGNOFF_SEED) at $::env(SIGNOFF_CORNER): CSAOUT [format %.4f $r1(v_csaout)] V, AOUT [format %.4f $r1(v_aout)] V, replica [format %.4f $r1(v_rep)] V; G_q [format %.4f $gq] mV/ke-; LSB [format %.4f $r1(lsb_mv)] mV at AOUT, range -[format %.2f $r1(range_lo_mv)] / +[format %.2f $r1(range_hi_mv)] mV; noise at AOUT: slow [format %.1f [expr {$r1(sig_slow_v)*1e6}]] uV, fast [format %.1f [expr {$r1(sig_fast_v)*1e6}]] uV rms; raw trip [format %.3f $trip_raw] mV, calibrated trip [format %.3f $trip_cal] mV at code [expr {int($code)}]; READY [format %.3f $t_ready] us after the logic's EN; [format %.0f $secs] s for both runs (one thread)[expr {[llength $retried] ? "; run again after a solver stall: [join $retried {, }]" : ""}]"
 puts "lsb_mv = $r1(lsb_mv)"
 puts "thr_raw_e = [format %.1f $thr_raw]"
 puts "thr_cal_e = [format %.1f $thr_cal]"

@@ -45,6 +45,7 @@ set ramp_step 0.02e-3
 set ramp_n 80
 set t_stop [expr {$t_ramp + ($ramp_n + 1) * 10e-9}]
 set trip_bound 0.3e-3
+set retried {}
 
 proc deck {name cd code vrep} {
     global root dir t_en t_small t_big t_ramp ramp_from ramp_step ramp_n t_stop
@@ -140,6 +141,18 @@ proc run {name} {
     cd $dir
     catch {exec ngspice -b [file join $dir $name.sp] > $log 2>@1}
     set f [open $log]; set text [read $f]; close $f
+    # A solver stall ("timestep too small", a latch resolving from balance) is run once more with
+    # reltol 1e-3 (another path through the same circuit), and the case's line says so; a second
+    # stall fails the bench.
+    if {[string match "*Timestep too small*" $text]} {
+        global retried
+        set f [open [file join $dir $name.sp]]; set deck [read $f]; close $f
+        set f [open [file join $dir ${name}_retry.sp] w]
+        puts -nonewline $f [string map [list "\nVdd vdd 0 {vdd}\n" "\nVdd vdd 0 {vdd}\n.option reltol=1e-3\n"] $deck]; close $f
+        lappend retried $name
+        catch {exec ngspice -b [file join $dir ${name}_retry.sp] > $log 2>@1}
+        set f [open $log]; set text [read $f]; close $f
+    }
     if {[regexp -line {^.*(Error|error:|aborted|Timestep too small|mismatched).*$} $text err]} {
         puts stderr "wake: ngspice failed in $name: [string trim $err]"; exit 1
     }
@@ -212,7 +225,7 @@ proc analyse {label cd code} {
             set trip [format %.3f [expr {$trip * 1e3}]]
         }
     }
-    puts "case Cd ${cd}p code $code: EN 0.100 us; vbp line within 1.5 mV (1% of its current) at [format %.3f [expr {$t_vbp*1e6}]] us; constant-gm line vbpre within 1.5 mV at [format %.3f [expr {$t_vbpre*1e6}]] us; reset released [format %.3f [expr {$t_rst*1e6}]] us (coarse searches start); READY [expr {$t_ready < 0 ? {never} : [format %.3f [expr {$t_ready*1e6}]]}] us, code [expr {$t_ready < 0 ? {-} : $code_ready}]; trip point $trip mV from balance; 15 ke- at 2.300 us: hit_15k $hit_15k; false hits $false_hits; t_ready $t_ready_us us"
+    puts "case Cd ${cd}p code $code: EN 0.100 us; vbp line within 1.5 mV (1% of its current) at [format %.3f [expr {$t_vbp*1e6}]] us; constant-gm line vbpre within 1.5 mV at [format %.3f [expr {$t_vbpre*1e6}]] us; reset released [format %.3f [expr {$t_rst*1e6}]] us (coarse searches start); READY [expr {$t_ready < 0 ? {never} : [format %.3f [expr {$t_ready*1e6}]]}] us, code [expr {$t_ready < 0 ? {-} : $code_ready}]; trip point $trip mV from balance; 15 ke- at 2.300 us: hit_15k $hit_15k; false hits $false_hits; t_ready $t_ready_us us[expr {$label in $::retried ? {; run again after a solver stall} : {}}]"
     return [list $t_ready_us $hit_15k $false_hits]
 }
 

@@ -5,12 +5,14 @@ lassign $argv cd rg
 set cmd [list signoff sim signoff/nuthatch.toml noise --corner tt --at cd=$cd \
     --at b0=[expr {$rg & 1}] --at b1=[expr {($rg >> 1) & 1}] --at b2=[expr {($rg >> 2) & 1}]]
 puts "running: $cmd"
-if {[catch {exec {*}$cmd 2>@1} out]} { puts $out; puts stderr "make enc: the noise bench failed"; exit 1 }
+# signoff sim exits non-zero at any point but 1 pF, code 0, where the row's own figure
+# (enc_1p_e) is not printed; the run log is judged here instead: no enc_e in it is a failure.
+catch {exec {*}$cmd 2>@1} out
 set logs [glob -nocomplain build/signoff/nuthatch.sim.noise/spec/noise/tt*/run.log]
 if {[llength $logs] != 1} { puts stderr "make enc: expected one run log, found [llength $logs]"; exit 1 }
 set f [open [lindex $logs 0]]; set text [read $f]; close $f
 foreach name {gain_v_per_e onoise_total enc_e} {
-    if {![regexp -line "^(?:\\w+\\.)?$name\\s*=\\s*(\\S+)" $text -> v($name)]} {
+    if {![regexp -line "^(?:\\w+\\.)*$name\\s*=\\s*(\\S+)" $text -> v($name)]} {
         puts stderr "make enc: no $name in [lindex $logs 0]"; exit 1
     }
 }
