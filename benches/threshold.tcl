@@ -36,38 +36,12 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set dir $::env(SIGNOFF_DIR)
-set vvp [file join $root build rtl cal_sar.vvp]
-if {![file exists $vvp]} { puts stderr "threshold: $vvp is missing (make rtl)"; exit 1 }
-file delete [file join $dir cal_sar.vvp]
-file link -symbolic [file join $dir cal_sar.vvp] $vvp
-set f [open [file join $root benches logic.inc]]; set inc [read $f]; close $f
-set inc [string map [list {$ROOT/build/rtl/cal_sar.vvp} cal_sar.vvp] $inc]
-set f [open [file join $dir logic.inc] w]; puts -nonewline $f $inc; close $f
+source [file join $root benches runlib.tcl]
+logic_setup $root $dir threshold
 cd $dir
 set start [clock milliseconds]
 
-set retried {}
-proc ngspice {name} {
-    global dir retried
-    set log [file join $dir $name.log]
-    catch {exec ngspice -b [file join $dir $name.sp] > $log 2>@1}
-    set f [open $log]; set text [read $f]; close $f
-    # A solver stall ("timestep too small", a latch resolving from balance) is run once more with
-    # reltol 1e-3 (another path through the same circuit); the sample's line says so. A second
-    # stall fails the sample.
-    if {[string match "*Timestep too small*" $text]} {
-        set f [open [file join $dir $name.sp]]; set deck [read $f]; close $f
-        set f [open [file join $dir ${name}_retry.sp] w]
-        puts -nonewline $f [string map [list "\nVdd vdd 0 {vdd}\n" "\nVdd vdd 0 {vdd}\n.option reltol=1e-3\n"] $deck]; close $f
-        lappend retried $name
-        catch {exec ngspice -b [file join $dir ${name}_retry.sp] > $log 2>@1}
-        set f [open $log]; set text [read $f]; close $f
-    }
-    if {[regexp -line {^.*(Error|error:|aborted|Timestep too small|mismatched).*$} $text err]} {
-        puts stderr "threshold: ngspice failed in $name: [string trim $err]"; exit 1
-    }
-    return $text
-}
+proc ngspice {name} { return [ngspice_run $::dir $name threshold] }
 proc value {text name} {
     if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> v] || ![string is double -strict $v]} {
         puts stderr "threshold: no value for $name"; exit 1
@@ -265,7 +239,7 @@ set secs [expr {([clock milliseconds] - $start) / 1000.0}]
 set gq $r1(gq_mv_per_ke)
 set thr_raw [expr {(1.6 - $trip_raw) / $gq * 1000.0}]
 set thr_cal [expr {(1.6 - $trip_cal) / $gq * 1000.0}]
-puts "sample seed $::env(SIGNOFF_SEED) at $::env(SIGNOFF_CORNER): CSAOUT [format %.4f $r1(v_csaout)] V, AOUT [format %.4f $r1(v_aout)] V, replica [format %.4f $r1(v_rep)] V; G_q [format %.4f $gq] mV/ke-; LSB [format %.4f $r1(lsb_mv)] mV at AOUT, range -[format %.2f $r1(range_lo_mv)] / +[format %.2f $r1(range_hi_mv)] mV; noise at AOUT: slow [format %.1f [expr {$r1(sig_slow_v)*1e6}]] uV, fast [format %.1f [expr {$r1(sig_fast_v)*1e6}]] uV rms; raw trip [format %.3f $trip_raw] mV, calibrated trip [format %.3f $trip_cal] mV at code [expr {int($code)}]; READY [format %.3f $t_ready] us after the logic's EN; [format %.0f $secs] s for both runs (one thread)[expr {[llength $retried] ? "; run again after a solver stall: [join $retried {, }]" : ""}]"
+puts "sample seed $::env(SIGNOFF_SEED) at $::env(SIGNOFF_CORNER): CSAOUT [format %.4f $r1(v_csaout)] V, AOUT [format %.4f $r1(v_aout)] V, replica [format %.4f $r1(v_rep)] V; G_q [format %.4f $gq] mV/ke-; LSB [format %.4f $r1(lsb_mv)] mV at AOUT, range -[format %.2f $r1(range_lo_mv)] / +[format %.2f $r1(range_hi_mv)] mV; noise at AOUT: slow [format %.1f [expr {$r1(sig_slow_v)*1e6}]] uV, fast [format %.1f [expr {$r1(sig_fast_v)*1e6}]] uV rms; raw trip [format %.3f $trip_raw] mV, calibrated trip [format %.3f $trip_cal] mV at code [expr {int($code)}]; READY [format %.3f $t_ready] us after the logic's EN; [format %.0f $secs] s for both runs (one thread)[expr {[llength $::retried] ? "; run again after a solver stall: [join $::retried {, }]" : ""}]"
 puts "lsb_mv = $r1(lsb_mv)"
 puts "thr_raw_e = [format %.1f $thr_raw]"
 puts "thr_cal_e = [format %.1f $thr_cal]"

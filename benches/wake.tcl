@@ -27,14 +27,8 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set dir $::env(SIGNOFF_DIR)
-set vvp [file join $root build rtl cal_sar.vvp]
-if {![file exists $vvp]} { puts stderr "wake: $vvp is missing (make rtl)"; exit 1 }
-# d_cosim lowers the case of its path: link the logic into the run folder and name it relatively.
-file delete [file join $dir cal_sar.vvp]
-file link -symbolic [file join $dir cal_sar.vvp] $vvp
-set f [open [file join $root benches logic.inc]]; set inc [read $f]; close $f
-set inc [string map [list {$ROOT/build/rtl/cal_sar.vvp} cal_sar.vvp] $inc]
-set f [open [file join $dir logic.inc] w]; puts -nonewline $f $inc; close $f
+source [file join $root benches runlib.tcl]
+logic_setup $root $dir wake
 
 set t_en 100e-9
 set t_small 2100e-9
@@ -45,7 +39,6 @@ set ramp_step 0.02e-3
 set ramp_n 80
 set t_stop [expr {$t_ramp + ($ramp_n + 1) * 10e-9}]
 set trip_bound 0.3e-3
-set retried {}
 
 proc deck {name cd code vrep} {
     global root dir t_en t_small t_big t_ramp ramp_from ramp_step ramp_n t_stop
@@ -125,11 +118,8 @@ print v(aoutr)
 .endc
 .end"
     close $f
-    set log [file join $dir $name.log]
-    cd $dir
-    catch {exec ngspice -b [file join $dir $name.sp] > $log 2>@1}
-    set f [open $log]; set text [read $f]; close $f
-    if {[regexp -line {^.*(Error|error:|aborted).*$} $text err] || ![regexp -line {^v\(aoutr\) = (\S+)} $text -> v]} {
+    set text [ngspice_run $dir $name wake]
+    if {![regexp -line {^v\(aoutr\) = (\S+)} $text -> v]} {
         puts stderr "wake: the replica's operating point failed in $name"; exit 1
     }
     return $v
@@ -137,25 +127,7 @@ print v(aoutr)
 
 proc run {name} {
     global dir
-    set log [file join $dir $name.log]
-    cd $dir
-    catch {exec ngspice -b [file join $dir $name.sp] > $log 2>@1}
-    set f [open $log]; set text [read $f]; close $f
-    # A solver stall ("timestep too small", a latch resolving from balance) is run once more with
-    # reltol 1e-3 (another path through the same circuit), and the case's line says so; a second
-    # stall fails the bench.
-    if {[string match "*Timestep too small*" $text]} {
-        global retried
-        set f [open [file join $dir $name.sp]]; set deck [read $f]; close $f
-        set f [open [file join $dir ${name}_retry.sp] w]
-        puts -nonewline $f [string map [list "\nVdd vdd 0 {vdd}\n" "\nVdd vdd 0 {vdd}\n.option reltol=1e-3\n"] $deck]; close $f
-        lappend retried $name
-        catch {exec ngspice -b [file join $dir ${name}_retry.sp] > $log 2>@1}
-        set f [open $log]; set text [read $f]; close $f
-    }
-    if {[regexp -line {^.*(Error|error:|aborted|Timestep too small|mismatched).*$} $text err]} {
-        puts stderr "wake: ngspice failed in $name: [string trim $err]"; exit 1
-    }
+    ngspice_run $dir $name wake
     set f [open [file join $dir $name.dat]]; set lines [split [string trim [read $f]] \n]; close $f
     set head [lindex $lines 0]
     set rows {}

@@ -1,0 +1,39 @@
+# runlib.tcl: what the command benches (wake.tcl, threshold.tcl) share: the calibration logic set
+# up for d_cosim in the run folder, and one ngspice run with its log judged.
+
+# Link the compiled logic into the run folder and write the benches' include there with a relative
+# path: d_cosim lowers the case of its path, and a command bench gets no $ROOT substitution.
+proc logic_setup {root dir who} {
+    set vvp [file join $root build rtl cal_sar.vvp]
+    if {![file exists $vvp]} { puts stderr "$who: $vvp is missing (make rtl)"; exit 1 }
+    file delete [file join $dir cal_sar.vvp]
+    file link -symbolic [file join $dir cal_sar.vvp] $vvp
+    set f [open [file join $root benches logic.inc]]; set inc [read $f]; close $f
+    set inc [string map [list {$ROOT/build/rtl/cal_sar.vvp} cal_sar.vvp] $inc]
+    set f [open [file join $dir logic.inc] w]; puts -nonewline $f $inc; close $f
+}
+
+# Run dir/name.sp in dir and return its log. A solver stall ("timestep too small", a latch
+# resolving from balance) is run once more with reltol 1e-3 (another path through the same
+# circuit), and the name is added to ::retried so that the bench's line says so. Any error, a
+# second stall included, fails the bench (exit 1).
+set ::retried {}
+proc ngspice_run {dir name who} {
+    set log [file join $dir $name.log]
+    cd $dir
+    catch {exec ngspice -b [file join $dir $name.sp] > $log 2>@1}
+    set f [open $log]; set text [read $f]; close $f
+    if {[string match "*Timestep too small*" $text]} {
+        set f [open [file join $dir $name.sp]]; set deck [read $f]; close $f
+        set f [open [file join $dir ${name}_retry.sp] w]
+        puts -nonewline $f [string map [list "\nVdd vdd 0 {vdd}\n" "\nVdd vdd 0 {vdd}\n.option reltol=1e-3\n"] $deck]
+        close $f
+        lappend ::retried $name
+        catch {exec ngspice -b [file join $dir ${name}_retry.sp] > $log 2>@1}
+        set f [open $log]; set text [read $f]; close $f
+    }
+    if {[regexp -line {^.*(Error|error:|aborted|Timestep too small|mismatched).*$} $text err]} {
+        puts stderr "$who: ngspice failed in $name: [string trim $err]"; exit 1
+    }
+    return $text
+}
