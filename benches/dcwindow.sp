@@ -2,7 +2,7 @@ dcwindow: operating-point record of the signal path (R4)
 * The whole channel awake and static (PWR high, RST low, latch clock low, DAC at code 32, Cd = 1 pF,
 * code 0, VTH at AOUT). Prints CSAOUT, the shifted node, AOUT, and VDS - VDsat of every device in
 * the signal path (csa, stage3, shifter) and the discriminator's preamplifier (PSP's vdss), and the
-* least of them: dcwin_min_headroom_v. Run with `signoff sim ... dcwindow --corner ss_1p08_m20
+* least of them: dcwin_min_headroom_v; also S1's current and gm, S2's gm and S3's current. Run with `signoff sim ... dcwindow --corner ss_1p08_m20
 * --schematic` (device probes need the schematic's names).
 .include $ROOT/blocks/core.spice
 .include $ROOT/blocks/channel.spice
@@ -21,6 +21,12 @@ let shifted = v(x1.xshf.ls)
 let aout_v = v(aout)
 let rg_drop = v(vdd) - v(x1.xcore.xs3.s3)
 print csaout shifted aout_v rg_drop
+* first-stage current and gm, second-stage gm, third-stage current (budgets of csa and stage3)
+let i_s1_ma = @n.x1.xcore.xcsa.xm1.nsg13_lv_nmos[ids]*1e3
+let gm1_ms = @n.x1.xcore.xcsa.xm1.nsg13_lv_nmos[gm]*1e3
+let gm2_ms = @n.x1.xcore.xcsa.xm3.nsg13_lv_nmos[gm]*1e3
+let i_s3_ma = abs(@n.x1.xcore.xs3.xm1.nsg13_lv_pmos[ids])*1e3
+print i_s1_ma gm1_ms gm2_ms i_s3_ma
 let h_s1 = v(x1.xcore.xcsa.x1) - 0 - @n.x1.xcore.xcsa.xm1.nsg13_lv_nmos[vdss]
 let h_s1load = v(vdd) - v(x1.xcore.xcsa.x1) - @n.x1.xcore.xcsa.xm2.nsg13_lv_pmos[vdss]
 let h_s2 = v(x1.xcore.x2) - 0 - @n.x1.xcore.xcsa.xm3.nsg13_lv_nmos[vdss]

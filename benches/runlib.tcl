@@ -14,22 +14,23 @@ proc logic_setup {root dir who} {
 }
 
 # Run dir/name.sp in dir and return its log. A solver stall ("timestep too small", a latch
-# resolving from balance) is run once more with reltol 1e-3 (another path through the same
-# circuit), and the name is added to ::retried so that the bench's line says so. Any error, a
-# second stall included, fails the bench (exit 1).
+# resolving from balance) is run again with reltol 1e-3 (another path through the same circuit),
+# then, if it stalls again, with first-order Gear as well; each retry is added to ::retried, so
+# that the bench's line says so. Any error, a third stall included, fails the bench (exit 1).
 set ::retried {}
 proc ngspice_run {dir name who} {
     set log [file join $dir $name.log]
     cd $dir
     catch {exec ngspice -b [file join $dir $name.sp] > $log 2>@1}
     set f [open $log]; set text [read $f]; close $f
-    if {[string match "*Timestep too small*" $text]} {
+    foreach {try options} {1 "reltol=1e-3" 2 "reltol=1e-3 maxord=1"} {
+        if {![string match "*Timestep too small*" $text]} break
         set f [open [file join $dir $name.sp]]; set deck [read $f]; close $f
-        set f [open [file join $dir ${name}_retry.sp] w]
-        puts -nonewline $f [string map [list "\nVdd vdd 0 {vdd}\n" "\nVdd vdd 0 {vdd}\n.option reltol=1e-3\n"] $deck]
+        set f [open [file join $dir ${name}_retry$try.sp] w]
+        puts -nonewline $f [string map [list "\nVdd vdd 0 {vdd}\n" "\nVdd vdd 0 {vdd}\n.option $options\n"] $deck]
         close $f
-        lappend ::retried $name
-        catch {exec ngspice -b [file join $dir ${name}_retry.sp] > $log 2>@1}
+        lappend ::retried "$name ($options)"
+        catch {exec ngspice -b [file join $dir ${name}_retry$try.sp] > $log 2>@1}
         set f [open $log]; set text [read $f]; close $f
     }
     if {[regexp -line {^.*(Error|error:|aborted|Timestep too small|mismatched).*$} $text err]} {

@@ -21,13 +21,14 @@
 #      calibration logic (d_cosim), CLK at 100 MHz, PWR high from the bench, VTH = the replica's
 #      level + dVth:
 #      a. logic EN low, DAC at code 32 (raw): a servo on dVth finds the trip point. Each cycle
-#         dVth moves a step up when HIT = 1 and down when HIT = 0: 0.1 mV steps for 40 cycles from
-#         run 1's preamplifier balance (a reach of +-4.6 mV, for the latch's own offset), then
-#         0.02 mV (0.05 LSB) for 30; the trip point is dVth averaged over the last 20 cycles.
+#         dVth moves a step up when HIT = 1 and down when HIT = 0: 0.4 mV steps for 15 cycles and
+#         0.1 mV for 25 from run 1's preamplifier balance (a reach of +-8.5 mV, for the latch's
+#         own offset), then 0.02 mV (0.05 LSB) for 30; the trip point is dVth averaged over the
+#         last 20 cycles.
 #      b. logic EN high: reset, settling wait, search and vote, with trrandom noise of run 1's
 #         sizes on VTH (the comparator sees AOUT - VTH), until READY.
-#      c. from 20 ns after READY, noise off: the servo again (0.1 mV for 40 cycles, 0.02 mV for
-#         30) finds the trip point with the calibrated code, from a start predicted by run 1 (the
+#      c. from 20 ns after READY, noise off: the servo again (0.4 mV for 15 cycles, 0.1 mV for
+#         25, 0.02 mV for 30) finds the trip point with the calibrated code, from a start predicted by run 1 (the
 #         code-32 balance moved one LSB a code), so that it also reaches trip points that a code
 #         at the end of the DAC's range leaves far from balance; the run stops when it is done.
 #   The threshold is the charge that reaches the trip point with dVth at its nominal +1.6 mV:
@@ -154,9 +155,10 @@ Vcal cal_en 0 {vdd}
 $blocks
 * CSAOUT at run 1's level (the core's output, low-ohmic)
 Vcs csaout 0 $r1(v_csaout)
-* servo 1 (raw): 0.1 mV a cycle for 40 cycles, then 0.02 mV for 30 (current into 1 pF for 10 ns);
+* servo 1 (raw): 0.4 mV a cycle for 15 cycles, 0.1 mV for 25, then 0.02 mV for 30 (current into
+* 1 pF for 10 ns);
 * the 1 GOhm to the start value holds it at the operating point (1 ms, far longer than the run)
-Vg1 g1 0 PWL(0 0 20n 0 21n 1e-8 420n 1e-8 421n 2e-9 720n 2e-9 721n 0)
+Vg1 g1 0 PWL(0 0 20n 0 21n 4e-8 170n 4e-8 171n 1e-8 420n 1e-8 421n 2e-9 720n 2e-9 721n 0)
 Bs1 0 vs1 I = v(g1) * (2 * v(hit) / {vdd} - 1)
 Cs1 vs1 0 1p
 Rs1 vs1 vs1i 1e9
@@ -165,8 +167,8 @@ Vs1i vs1i 0 $dv0
 Btr 0 tr I = v(ready) / {vdd}
 Ctr tr 0 1
 Rtr tr 0 1e15
-* servo 2 (calibrated): from 20 ns after READY, 0.1 mV for 20 cycles, then 0.02 mV for 30
-Bs2 0 vs2 I = pwl(v(tr), 0, 0, 20n, 0, 21n, 1e-8, 420n, 1e-8, 421n, 2e-9, 720n, 2e-9, 721n, 0) * (2 * v(hit) / {vdd} - 1)
+* servo 2 (calibrated): from 20 ns after READY, 0.4 mV for 15 cycles, 0.1 mV for 25, 0.02 mV for 30
+Bs2 0 vs2 I = pwl(v(tr), 0, 0, 20n, 0, 21n, 4e-8, 170n, 4e-8, 171n, 1e-8, 420n, 1e-8, 421n, 2e-9, 720n, 2e-9, 721n, 0) * (2 * v(hit) / {vdd} - 1)
 Cs2 vs2 0 1p
 Rs2 vs2 0 1e9
 * a 30 uV rms dither, always on: the servos sit at the latch's balance, where a noise-free latch
@@ -228,11 +230,11 @@ set trip_raw [value $t2 trip_raw_mv]
 set trip_cal [value $t2 trip_cal_mv]
 set code [value $t2 code]
 set t_ready [value $t2 t_ready_us]
-if {abs($trip_raw - $r1(bal32_rel_mv)) > 4.3} {
+if {abs($trip_raw - $r1(bal32_rel_mv)) > 8.3} {
     puts stderr "threshold: the raw servo ended at its reach ([format %.3f $trip_raw] mV against a start of [format %.3f $r1(bal32_rel_mv)] mV)"; exit 1
 }
 set cal_start [expr {$r1(bal32_rel_mv) + ($code - 32) * $r1(lsb_mv)}]
-if {abs($trip_cal - $cal_start) > 4.3} {
+if {abs($trip_cal - $cal_start) > 8.3} {
     puts stderr "threshold: the calibrated servo ended at its reach ([format %.3f $trip_cal] mV against a start of [format %.3f $cal_start] mV)"; exit 1
 }
 set secs [expr {([clock milliseconds] - $start) / 1000.0}]

@@ -197,7 +197,7 @@ proc analyse {label cd code} {
             set trip [format %.3f [expr {$trip * 1e3}]]
         }
     }
-    puts "case Cd ${cd}p code $code: EN 0.100 us; vbp line within 1.5 mV (1% of its current) at [format %.3f [expr {$t_vbp*1e6}]] us; constant-gm line vbpre within 1.5 mV at [format %.3f [expr {$t_vbpre*1e6}]] us; reset released [format %.3f [expr {$t_rst*1e6}]] us (coarse searches start); READY [expr {$t_ready < 0 ? {never} : [format %.3f [expr {$t_ready*1e6}]]}] us, code [expr {$t_ready < 0 ? {-} : $code_ready}]; trip point $trip mV from balance; 15 ke- at 2.300 us: hit_15k $hit_15k; false hits $false_hits; t_ready $t_ready_us us[expr {$label in $::retried ? {; run again after a solver stall} : {}}]"
+    puts "case Cd ${cd}p code $code: EN 0.100 us; vbp line within 1.5 mV (1% of its current) at [format %.3f [expr {$t_vbp*1e6}]] us; constant-gm line vbpre within 1.5 mV at [format %.3f [expr {$t_vbpre*1e6}]] us; reset released [format %.3f [expr {$t_rst*1e6}]] us (coarse searches start); READY [expr {$t_ready < 0 ? {never} : [format %.3f [expr {$t_ready*1e6}]]}] us, code [expr {$t_ready < 0 ? {-} : $code_ready}]; trip point $trip mV from balance; 15 ke- at 2.300 us: hit_15k $hit_15k; false hits $false_hits; t_ready $t_ready_us us[expr {[llength [lsearch -all -glob $::retried "$label *"]] ? "; run again after a solver stall: [join [lsearch -all -inline -glob $::retried "$label *"] {, }]" : {}}]"
     return [list $t_ready_us $hit_15k $false_hits]
 }
 

@@ -10,6 +10,14 @@
 * Signs: electrons leave IN, IN falls, x1 rises, x2 falls, CSAOUT rises (three inversions).
 * Compensation: Miller Cc with series nulling Rz across S2 only (x1 to x2), dominant pole at x1,
 * GBW = gm1*A3/(2 pi Cc) [R1, R2]. In sleep x1 is held at vss; the loads are off (vbp at vdd).
+*
+* Budgets (dcwindow bench, --schematic, at tt / ss_1p08_85): S1 1.51 / 1.47 mA (1.5 mA), gm1
+* 20.0 / 18.5 mS (>= 15 mS: met), gm2 7.0 / 6.6 mS, so 1/gm2 = 152 ohm at ss_1p08_85 against Rz
+* ~205 ohm (Rz >= 1/gm2: met; an rppd does not track gm2, so the zero moves into the left half
+* plane at every corner instead). Reset >= 50 kOhm: met (50 kOhm + gate). Injection <= 0.2 fC:
+* not measured by itself (the wake bench's baseline after RST falls shows its effect); S1 gain >= 5:
+* not measured by itself (the loop gain and A3 are, stability bench). Least
+* VDS - VDsat at ss_1p08_m20: S2 +110 mV.
 .subckt csa in x2 csaout vbp rst slp vdd vss
 * S1: 1.5 mA, moderate inversion for gm1 ~20 mS (>= 15 mS) at a VGS low enough that the shifted
 * node stays <= VDD-0.15 V at ss_1p08_m20 [R4]; 32 fingers of 5 um, a dummy finger at each end.
@@ -41,7 +49,8 @@ XNO3  rslb rst vss vss sg13_lv_nmos w=0.5u l=0.13u
 XNO4  rslb slp vss vss sg13_lv_nmos w=0.5u l=0.13u
 XIV1  rsl rslb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XIV2  rsl rslb vdd vdd sg13_lv_pmos w=1u l=0.13u
-* Miller capacitor 6.0 pF (cap_cmim 63x63 um, 1.5 fF/um2): GBW ~1 GHz at code 0 [R1].
+* Miller capacitor 4.0 pF (cap_cmim 51.6 x 51.6 um, 1.5 fF/um2): loop crossover ~130 MHz at 1 pF,
+* code 0 (6 pF gave 88 MHz and a 3.4 ns rise at tt in the scratch rise bench) [R1].
 XCC   ccm x2 cap_cmim w=51.6u l=51.6u
 * Nulling resistor: >= 1/gm2 at ss_1p08_85, so the Miller zero stays in the left half plane [R2].
 XRZ   x1 ccm vss rppd w=2u l=1.2u b=0

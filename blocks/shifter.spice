@@ -8,6 +8,13 @@
 * AC: Cb carries the signal past R_ls; its gain Cb/(Cb + C_ls) stays within 3% of the DC gain,
 * so the doublet's slow tail (R_ls*Cb) is small [R8]. Cb's bottom plate sits on CSAOUT (driven
 * low-ohmic by stage3), its top plate on ls.
+*
+* Budgets: shift 0.276 V at tt, 0.288 V at ss_1p08_m20 (dcwindow bench: shifted node minus
+* CSAOUT; +0.25-0.35 V: met); shifted node 0.876 V at ss_1p08_m20 (<= VDD - 0.15 V: met); the
+* source's VDS - VDsat +53 mV there (met, the least in the signal path); follower 0.3 mA; the
+* shifter adds <= 0.16 ns to the 1 pF rise (rise bench: AOUT against CSAOUT; <= 0.5 ns: met);
+* noise ~105 e- of the ENC at tt (noise bench's contributions: source 78, line filter 58, R_ls 39):
+* over the 50 e- budget [R11], missed.
 .subckt shifter csaout aout vbls vbsf vdd vss
 * Line filter: the source copies the bias reference chain x14, whose noise, shunted by Cb only,
 * gave ~270 e- of ENC (noise bench at tt with an ideal vbls: 230 e- against 357 e-). 7 kOhm (rppd)

@@ -9,6 +9,12 @@
 * Rg = 1 / (1/R0 + code/Ru): a base resistor R0 always on and 7 equal units Ru, each behind its
 * own PMOS switch at the vdd end (the switch's capacitance is kept off S3's source); bit k enables
 * 2^k units. Units are identical for a common-centroid array.
+*
+* Budgets: A3 1.77 at code 0 and 3.17 at code 7 at tt (1.68-1.80 and 2.86-3.31 over the corners,
+* stability bench; the plan's ~2 and ~5: code 7 gives 1.8x code 0's gain, enough for a 4.6 ns rise
+* at 5 pF, rise bench); I3 0.73 mA at tt (dcwindow bench; ~0.8 mA planned); Rg drop 0.127 V at tt,
+* 0.146 V at ss_1p08_m20 (<= 150 mV: met); switch on-resistance 8.0% of a unit at ss_1p08_85
+* (<= 10%: met, scratch on-resistance bench).
 .subckt stage3 x2 csaout rg0 rg1 rg2 slp vdd vss
 * S3: ~0.85 mA (set by CSAOUT/R_L3); wide for gm3 >> 1/Rg, so A3 ~ R_L3/(Rg + 1/gm3).
 XM1   csaout x2 s3 vdd sg13_lv_pmos w=120u l=0.13u ng=24
