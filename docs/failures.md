@@ -72,7 +72,9 @@ the block under `signoff sim` at the corner given, or the project's benches).
 - Cause: ideal steps in B-sources and trrandom sources, and a noise-free latch resolving from
   nothing, with reltol 1e-3.
 - Fix: dVth, windows and servo rates as smooth functions (PWL gates, v(ready)/vdd), trrandom steps
-  through a 0.3 ns RC, rshunt = 1 TOhm, and reltol back to 1e-4 (the kit note's value).
+  through a 0.3 ns RC, rshunt = 1 TOhm, and reltol back to 1e-4 (the kit note's value). A run that
+  still stalls is run again with reltol 1e-3, then with first-order Gear (benches/runlib.tcl), and
+  says so. Still open: in the CI run one threshold sample of 24 (sample 15) stalled all three times.
 
 ## 9. Channel-to-replica offsets beyond the DAC's range (threshold bench, open)
 - What: threshold bench, tt, 6 mismatch samples: channel-minus-replica offsets of -2.4, -22.1,
