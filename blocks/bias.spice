@@ -33,7 +33,8 @@
 * Measured (benches in /work/scratch/periph3/benches: dc.sp (AOUT = VTH = 0.32 V), dc28.sp (0.28 V),
 * dc36.sp (0.36 V), tr.sp; run at the five corners by run_bench.tcl with
 * [spice] options = "method=gear reltol=1e-3"), tt / ss_1p08_m20 / ss_1p08_85 / ff_1p32_m20 / ff_1p32_85:
-*   unit currents (dc.sp; target vbp 25, vbls 5, vbsf 25, vbdac 0.3125 uA):
+*   unit currents (dc.sp; target vbp 25, vbls 5, vbsf 25, vbdac 0.3125 uA; the vbls figures were
+*   read with a w=5u l=4u probe, before the vbls unit became w=10u l=2u, so they are not re-measured):
 *     vbp   25.20 / 24.91 / 24.96 / 25.40 / 25.69  (within +2.8 %: met)
 *     vbls  5.038 / 4.981 / 4.987 / 5.079 / 5.134  (within +2.7 %: met)
 *     vbsf  25.09 / 25.01 / 25.04 / 25.15 / 25.24  (within +1.0 %: met)

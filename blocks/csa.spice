@@ -32,8 +32,8 @@ XM3   x2 x1 vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 XM4   x2 vbpf vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24
 * Load-line filter. The loads copy the bias reference chain x60 to x300, so the chain's noise
 * would dominate the ENC (~1000 e-, noise bench at tt without the filter). 20 kOhm (rppd) with
-* 3.3 pF (cap_cmim) plus the loads' gates (~1.7 pF): tau ~100 ns (ENC 325 e- at tt; 60 kOhm gave
-* 290 e-, 10 kOhm 365 e-). While RST (or SLP) is high, a transmission gate shorts the resistor, so
+* 3.3 pF (cap_cmim) plus the loads' gates (~1.7 pF): tau ~100 ns (noise bench at tt, one design
+* state: 325 e- with 20 kOhm, 365 e- with 10 kOhm; CI run with the final blocks: 295 e- at tt). While RST (or SLP) is high, a transmission gate shorts the resistor, so
 * the loads settle with the line during the reset. The time constant is kept short because any
 * drift of S1's current after the reset moves IN's level, and Cd's charging current through Rf
 * multiplies it at CSAOUT by Rf*Cd/tau (x25 at 5 pF): a 300 ns filter left the 5 pF wake-up

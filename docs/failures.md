@@ -38,7 +38,8 @@ the block under `signoff sim` at the corner given, or the project's benches).
   capacitor, and the bias line itself was still moving by ~1 mV when RST fell after 250 ns, so
   the filter held a wrong value and released it slowly. Any slow drift of S1's current moves IN's
   level, and Cd's charging current through Rf multiplies it at CSAOUT by Rf*Cd/tau (x25 at 5 pF).
-- Fix: a 20 kOhm filter (tau ~100 ns: ENC 325 e- at tt instead of ~290 e- with 60 kOhm), and a
+- Fix: a 20 kOhm filter (tau ~100 ns; noise bench at tt: 325 e- against 365 e- with 10 kOhm;
+  295 e- at tt in the CI run with the final blocks), and a
   minimum reset of 450 ns (RST_MIN 45) so that the line has settled when the filter engages.
 
 ## 5. The reset switch was off at mid-rail at the slow, cold corner
