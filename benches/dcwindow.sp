@@ -22,12 +22,12 @@ let aout_v = v(aout)
 let rg_drop = v(vdd) - v(x1.xcore.xs3.s3)
 print csaout shifted aout_v rg_drop
 * first-stage current and gm, second-stage gm, third-stage current (budgets of csa and stage3)
-let i_s1_ma = @n.x1.xcore.xcsa.xm1.nsg13_lv_nmos[ids]*1e3
-let gm1_ms = @n.x1.xcore.xcsa.xm1.nsg13_lv_nmos[gm]*1e3
+let i_s1_ma = 8*@n.x1.xcore.xcsa.xm1a.nsg13_lv_nmos[ids]*1e3
+let gm1_ms = 8*@n.x1.xcore.xcsa.xm1a.nsg13_lv_nmos[gm]*1e3
 let gm2_ms = @n.x1.xcore.xcsa.xm3.nsg13_lv_nmos[gm]*1e3
 let i_s3_ma = abs(@n.x1.xcore.xs3.xm1.nsg13_lv_pmos[ids])*1e3
 print i_s1_ma gm1_ms gm2_ms i_s3_ma
-let h_s1 = v(x1.xcore.xcsa.x1) - 0 - @n.x1.xcore.xcsa.xm1.nsg13_lv_nmos[vdss]
+let h_s1 = v(x1.xcore.xcsa.x1) - 0 - @n.x1.xcore.xcsa.xm1a.nsg13_lv_nmos[vdss]
 let h_s1load = v(vdd) - v(x1.xcore.xcsa.x1) - @n.x1.xcore.xcsa.xm2.nsg13_lv_pmos[vdss]
 let h_s2 = v(x1.xcore.x2) - 0 - @n.x1.xcore.xcsa.xm3.nsg13_lv_nmos[vdss]
 let h_s2load = v(vdd) - v(x1.xcore.x2) - @n.x1.xcore.xcsa.xm4.nsg13_lv_pmos[vdss]

@@ -11,19 +11,20 @@ noise: ENC at Cd = 1 pF, Rg code 0, 20 ns CR-RC weighting (figure noise.enc_1p_e
 .param cd=1p b0=0 b1=0 b2=0 qe=15000
 Vdd vdd 0 {vdd}
 Iref iref 0 10u
-Vpwr pwr 0 {vdd}
-Vrst rst 0 0
-Vclk clk 0 0
-Vth vth 0 0.3
-Vr0 rg0 0 {b0*vdd}
-Vr1 rg1 0 {b1*vdd}
-Vr2 rg2 0 {b2*vdd}
-Vd0 d0 0 0
-Vd1 d1 0 0
-Vd2 d2 0 0
-Vd3 d3 0 0
-Vd4 d4 0 0
-Vd5 d5 0 {vdd}
+.include $ROOT/benches/drivers.inc
+Vpwr  pwr_src 0 {vdd}
+Vrst  rst_src 0 0
+Vclk  clk_src 0 0
+Vth   vth_src 0 0.3
+Vr0   rg0_src 0 {b0*vdd}
+Vr1   rg1_src 0 {b1*vdd}
+Vr2   rg2_src 0 {b2*vdd}
+Vd0   d0_src 0 0
+Vd1   d1_src 0 0
+Vd2   d2_src 0 0
+Vd3   d3_src 0 0
+Vd4   d4_src 0 0
+Vd5   d5_src 0 {vdd}
 Cd in 0 {cd}
 * the point, as voltages, so that the control section can name the figure
 Vcdp cdp 0 {cd*1e12}

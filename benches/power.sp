@@ -9,14 +9,15 @@ power: active power at typical and power-down supply current (figures power.acti
 .include $ROOT/blocks/core.spice
 .include $ROOT/blocks/channel.spice
 .include $ROOT/benches/logic.inc
+.include $ROOT/benches/drivers.inc
 Vdd vdd 0 {vdd}
 Ven en 0 PWL(0 0 300n 0 300.1n {vdd})
 Vcal cal_en 0 {vdd}
 Biref iref 0 I = 10u * v(en) / {vdd}
-Vclk clk 0 PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
-Vr0 rg0 0 0
-Vr1 rg1 0 0
-Vr2 rg2 0 0
+Vclk clk_src 0 PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
+Vr0 rg0_src 0 0
+Vr1 rg1_src 0 0
+Vr2 rg2_src 0 0
 Cd in 0 1p
 X1 in aout hit vth clk pwr rst rg0 rg1 rg2 iref d0 d1 d2 d3 d4 d5 vdd 0 channel
 Cmon aout 0 0.5p
@@ -31,7 +32,7 @@ Cmr aoutr 0 0.5p
 Rlp aoutr vlp 1Meg
 Clp vlp 0 1p
 * dVth follows READY's edge (a smooth function of v(ready): no step for the solver)
-Bvth vth 0 V = v(vlp) + 1.6m * v(ready) / {vdd}
+Bvth vth_src 0 V = v(vlp) + 1.6m * v(ready) / {vdd}
 .control
 set noaskquit
 save i(Vdd) v(ready) v(vdd)

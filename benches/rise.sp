@@ -10,19 +10,20 @@ rise: 10-90% rise time at AOUT for 15k electrons (figures rise.tr_1p_ns, rise.tr
 .param cd=1p b0=0 b1=0 b2=0
 Vdd vdd 0 {vdd}
 Iref iref 0 10u
-Vpwr pwr 0 {vdd}
-Vrst rst 0 0
-Vclk clk 0 0
-Vth vth 0 0.3
-Vr0 rg0 0 {b0*vdd}
-Vr1 rg1 0 {b1*vdd}
-Vr2 rg2 0 {b2*vdd}
-Vd0 d0 0 0
-Vd1 d1 0 0
-Vd2 d2 0 0
-Vd3 d3 0 0
-Vd4 d4 0 0
-Vd5 d5 0 {vdd}
+.include $ROOT/benches/drivers.inc
+Vpwr  pwr_src 0 {vdd}
+Vrst  rst_src 0 0
+Vclk  clk_src 0 0
+Vth   vth_src 0 0.3
+Vr0   rg0_src 0 {b0*vdd}
+Vr1   rg1_src 0 {b1*vdd}
+Vr2   rg2_src 0 {b2*vdd}
+Vd0   d0_src 0 0
+Vd1   d1_src 0 0
+Vd2   d2_src 0 0
+Vd3   d3_src 0 0
+Vd4   d4_src 0 0
+Vd5   d5_src 0 {vdd}
 Cd in 0 {cd}
 Iin in 0 PULSE(0 24.03u 20n 10p 10p 90p 1)
 X1 in aout hit vth clk pwr rst rg0 rg1 rg2 iref d0 d1 d2 d3 d4 d5 vdd 0 channel

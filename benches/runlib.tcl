@@ -38,3 +38,39 @@ proc ngspice_run {dir name who} {
     }
     return $text
 }
+
+# Mismatch-free copy of netlist text: every subcircuit NAME becomes NAME_nm, calls of those
+# subcircuits follow, and every other instance (a kit device) gets mm_ok=0, so it draws no mismatch.
+proc nomismatch {text} {
+    set text [string map [list "\n+" " "] $text]
+    set names {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} { lappend names [string tolower $name] }
+    }
+    set out {}
+    foreach line [split $text \n] {
+        regsub {\s;.*$} $line {} line
+        if {[regexp -nocase {^\s*\.ends} $line]} { lappend out .ends; continue }
+        if {[regexp -nocase {^(\s*\.subckt\s+)(\S+)(.*)$} $line -> head name rest]} {
+            lappend out "$head${name}_nm$rest"
+            continue
+        }
+        if {![regexp -nocase {^\s*x} $line]} { lappend out $line; continue }
+        set tokens [regexp -all -inline {\S+} $line]
+        set model [llength $tokens]
+        for {set i 1} {$i < [llength $tokens]} {incr i} {
+            if {[string first = [lindex $tokens $i]] >= 0} { set model $i; break }
+        }
+        incr model -1
+        set name [string tolower [lindex $tokens $model]]
+        if {$name in $names} {
+            lset tokens $model ${name}_nm
+            lappend out [join $tokens]
+        } else {
+            lappend out "[join $tokens] mm_ok=0"
+        }
+    }
+    return [join $out \n]
+}
+
+proc slurp {path} { set f [open $path]; set text [read $f]; close $f; return $text }

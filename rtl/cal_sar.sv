@@ -1,134 +1,21 @@
-// cal_sar: power-up sequencer and threshold calibration of one nuthatch channel.
-//
-// Runs in ngspice through d_cosim with Icarus (simulation = "ivlng"), so its
-// ports are one input vector and one output vector (first d_cosim node = MSB):
-//
-//   in_v  [3:0] = {clk, cal_en, hit, en}
-//   out_v [8:0] = {rst, pwr, ready, dac[5:0]}
-//
-// clk is the bench's 100 MHz CLK (the same clock as the discriminator's latch).
-//
-// Sequence
-//   EN low   : every register is held in asynchronous reset.  Outputs: pwr = 0,
-//              rst = 1, ready = 0, dac = 32, forced by EN combinationally, so
-//              they hold from the instant EN falls and before any clock edge.
-//              The clock itself is not gated yet: a later issue adds a clock
-//              gate and takes the sleep clock power from the flow's power
-//              report.  Power-on reset: EN must be low for at least one
-//              falling CLK edge (or fall once) before the first wake-up; in
-//              ngspice benches/logic.inc provides that.
-//   EN high  : pwr = 1 at once (pwr is EN itself, combinational).  The release
-//              of the asynchronous reset goes through a two-stage synchroniser
-//              (two falling CLK edges).
-//   RESET    : rst = 1, dac = 0 (code 0 = effective threshold at its highest,
-//              VTH + 12.8 mV).  Held for at least RST_MIN cycles and then until
-//              RST_OK_N consecutive decisions give HIT = 0 (the baseline is back
-//              within the DAC range); after RST_MAX cycles it goes on anyway.
-//   COARSE   : rst = 0.  6-bit SAR searches from code 32, SEARCH_GAP idle
-//   GAP        cycles between two of them, while the reset residue decays
-//              through Rf*Cf.  When two successive results agree within
-//              AGREE_TOL codes and neither is an end code (0, 63: a railed
-//              baseline gives the same end code every time) the baseline is
-//              nearly still: go to EXTRA.  The gap is needed because a search
-//              on a moving baseline can return the value at its own start
-//              (the MSB is decided first and the later bits then saturate at
-//              that binary boundary): back to back, two searches could stand
-//              for nearly the same instant and agree while the baseline moves.
-//   EXTRA    : a fixed wait of SETTLE_EXTRA cycles for the remaining residue.
-//              COARSE, GAP and EXTRA together are bounded by SETTLE_MAX cycles from
-//              the reset release; at the bound the sequence goes on anyway.
-//   FINAL    : one more 6-bit SAR from code 32: result C.
-//   VOTE     : 4*VOTE_M decisions, the DAC dithered over C-1, C, C+1, C+2
-//              (clipped to 0..63) in turn.  With K the number of HIT = 1
-//              decisions, the balance point is estimated as x = C + 2.5 - K/VOTE_M
-//              and the final code is x rounded (halves down):
-//              C + 2 - floor(K / VOTE_M), clipped to 0..63.
-//              The comparator's own noise is the dither that resolves x
-//              within an LSB: with ~0.25 LSB rms of decision noise the final
-//              code is within 0.34 LSB rms of x (0.29 of it is rounding).  A
-//              noise-free comparator leaves the largest code with HIT = 0
-//              (error 0 to -1 LSB, the threshold 0 to 1 LSB above baseline).
-//   DONE     : dac = final code, ready = 1, until EN falls.
-//   cal_en low (bypass): after RESET, the DAC stays at code 32 and no search
-//              runs; the wait is the bound SETTLE_MAX from the reset release
-//              (the agreement test needs searches), then ready = 1 with code 32.
-//              cal_en is static during a run; it is read when RESET ends.
-//
-// Signs: HIT = 1 when AOUT > VTH + trim.  A higher code lowers the effective
-// threshold by one LSB (0.4 mV) a code, so HIT = 1 at a trial code means the
-// code is too high: the trial bit is cleared.  A search ends at the largest
-// code that gives HIT = 0.
-//
-// Timing: every register of this module changes on the FALLING edge of CLK.
-// The discriminator's latch decides on the RISING edge with the code applied
-// during the half cycle before it; HIT settles within ~2 ns and holds until the
-// next rising edge.  So at each falling edge the logic reads the decision on
-// the code it set one falling edge earlier and sets the next code: one decision
-// a cycle, with 5 ns for the DAC and preamplifier to settle and ~3 ns of margin
-// after HIT has settled.
-//
-//   CLK    ____/````\____/````\____/````\____/````\____
-//               r0   f0   r1   f1   r2   f2   r3   f3
-//   dac    ===X=== T0 ====X=== T1 ====X=== T2 ====X====    (set at f)
-//   latch             r1: decides T0 --> HIT(T0) valid by r1 + 2 ns
-//   logic                  f1: reads HIT(T0), sets T1
-//
-// A 6-bit search takes 6 cycles (60 ns); VOTE takes 4*VOTE_M cycles.
-// hit is synchronous to CLK (the latch's output, read half a cycle after it
-// changed); cal_en is static; en is asynchronous and only resets.  For the
-// flow: one clock, in_v[3], all registers on its falling edge; en to out_v is
-// combinational.
-//
-// Time from EN rising to READY (100 MHz): ~20 ns synchroniser + reset
-// (>= 450 ns) + settling (two searches and a gap at least, 180 ns, then
-// 450 ns; at most 750 ns) + 60 ns final search + 320 ns vote: 1.5-1.6 us
-// with a 1 pF baseline that settles with 150 ns, 2.15 us with a railed one
-// (RST_MAX and SETTLE_MAX both reached), 1.2 us in bypass (estimates from
-// the sum; the wake bench measures them on transistors).
-//
-// Parameters (in CLK cycles of 10 ns)
-//   RST_MIN      45: 450 ns of reset (the architecture planned 250 ns). The
-//                amplifier's load line is filtered (tau ~300 ns) and the
-//                filter is bypassed only while RST is high, so the bias line
-//                must have settled to ~0.1 mV before RST falls; it takes
-//                ~350 ns after EN at tt (the wake bench with 250 ns left the
-//                filter 1.2 mV off, and the baseline drifted after READY:
-//                docs/failures.md). At least 3, so that the counted decisions
-//                were made at code 0.
-//   RST_OK_N      2: consecutive HIT = 0 decisions at code 0 that end the reset:
-//                AOUT is below VTH + 12.8 mV, within the DAC range.
-//   RST_MAX     100: 1 us bound on the reset, so that a stuck or railed
-//                baseline (5 pF at ss, a broken comparator) cannot hold the
-//                channel forever.
-//   AGREE_TOL     1: two successive coarse results that differ by at most one
-//                code (0.4 mV) mean the baseline moved less than ~1 LSB in at
-//                least SEARCH_GAP cycles.
-//   SEARCH_GAP    6: 60 ns between the end of one search and the start of the
-//                next, so that the two results stand for instants at least
-//                60 ns apart: 1 LSB in 60 ns with Rf*Cf = 150 ns means a
-//                residue of at most 0.4 mV / (1 - exp(-0.4)) = 1.2 mV (0.9 mV
-//                at tt, 100 ns).
-//   SETTLE_EXTRA 45: 450 ns = 3 Rf*Cf at ss_1p08_m20 (150 ns): takes a 1 mV
-//                residue to 0.05 mV (1.2 mV to 0.06 mV).
-//   SETTLE_MAX   75: 750 ns from the reset release (COARSE, GAP and EXTRA
-//                together), set at ss_1p08_m20:
-//                5 Rf*Cf, takes a 7 mV residue to 0.05 mV.
-//   VOTE_LOG2M    3: VOTE_M = 8 decisions per dither code, 32 decisions =
-//                320 ns >= 300 ns, over two Rf*Cf at the slowest corner, so
-//                that the slow kT/Cf part of Rf's noise is averaged too [R5].
-//
-// Synthesisable: no initial blocks, no delays; asynchronous reset from EN.
+// ---------------------------------------------------------------------------
+// cal_sar.sv  Wake-up sequencer and threshold calibration search
+// ---------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
+// Counts are in CLK cycles of 10 ns.  RST_MIN holds the reset until the load
+// line, bypassed while RST is high, has settled; SETTLE_EXTRA is two Rf*Cf at
+// ss_1p08_m20; each vote round is 32 decisions, two rounds span four Rf*Cf, so
+// that the slow part of Rf's noise is averaged as well as the fast part.
 module cal_sar #(
     parameter int RST_MIN      = 45,
     parameter int RST_OK_N     = 2,
     parameter int RST_MAX      = 100,
     parameter int AGREE_TOL    = 1,
     parameter int SEARCH_GAP   = 6,
-    parameter int SETTLE_EXTRA = 45,
-    parameter int SETTLE_MAX   = 75,
+    parameter int SETTLE_EXTRA = 30,
+    parameter int SETTLE_MAX   = 60,
     parameter int VOTE_LOG2M   = 3
 ) (
     input  logic [3:0] in_v,   // {clk, cal_en, hit, en}
@@ -152,7 +39,7 @@ module cal_sar #(
   // Constants
   // ---------------------------------------------------------------------------
   localparam int VOTE_M = 1 << VOTE_LOG2M;     // decisions per dither code
-  localparam int VOTE_N = 4 * VOTE_M;          // decisions in VOTE
+  localparam int VOTE_N = 4 * VOTE_M;          // decisions in one vote round
   localparam int CMAX   = (RST_MAX > SETTLE_MAX) ? RST_MAX : SETTLE_MAX;
   localparam int CW     = $clog2(CMAX + 2);    // width of the cycle counters
   localparam int VW     = VOTE_LOG2M + 3;      // holds 0 .. VOTE_N
@@ -186,8 +73,11 @@ module cal_sar #(
   logic [5:0]     prev;         // previous coarse result
   logic           prev_ok;      // prev exists and is not an end code
   logic [5:0]     result;       // FINAL result C
-  logic [VW-1:0]  vote_idx;     // decisions read in VOTE
-  logic [VW-1:0]  hits;         // HIT = 1 decisions in VOTE
+  logic [5:0]     centre;       // code the running round dithers about
+  logic           second;       // the second vote round runs
+  logic [VW-1:0]  vote_idx;     // decisions read in this round
+  logic [VW-1:0]  hits;         // HIT = 1 decisions in this round
+  logic [VW-1:0]  hits1;        // HIT = 1 decisions of the first round
 
   // ---------------------------------------------------------------------------
   // Combinational helpers
@@ -217,13 +107,26 @@ module cal_sar #(
     else                  return 6'(v - 8'd1);
   endfunction
 
-  // Final code from the vote: C + 2 - floor(K / VOTE_M), clipped to 0..63.
-  function automatic logic [5:0] voted(input logic [5:0] c, input logic [VW-1:0] k);
+  // Centre of the second round: C + 2 - floor(K1 / VOTE_M), clipped to 0..63.
+  function automatic logic [5:0] recentre(input logic [5:0] c, input logic [VW-1:0] k);
     logic signed [8:0] v;
     v = $signed({3'b000, c}) + 9'sd2 - $signed(9'(k >> VOTE_LOG2M));
     if (v < 0)                  return 6'd0;
     else if (v > 9'sd63)        return CODE_MAX;
     else                        return v[5:0];
+  endfunction
+
+  // Final code: the mean of both rounds' estimates C + 2.5 - K / VOTE_M,
+  // rounded half up, clipped to 0..63.
+  function automatic logic [5:0] voted(input logic [5:0] c1, input logic [5:0] c2,
+                                       input logic [VW-1:0] k1, input logic [VW-1:0] k2);
+    logic signed [15:0] n;
+    n = 16'(VOTE_M) * ($signed({10'b0, c1}) + $signed({10'b0, c2}) + 16'sd6)
+        - $signed({{(16-VW){1'b0}}, k1}) - $signed({{(16-VW){1'b0}}, k2});
+    n = n >>> (VOTE_LOG2M + 1);
+    if (n < 0)                  return 6'd0;
+    else if (n > 16'sd63)       return CODE_MAX;
+    else                        return n[5:0];
   endfunction
 
   logic [VW-1:0] hits_next;
@@ -251,8 +154,11 @@ module cal_sar #(
       prev       <= '0;
       prev_ok    <= 1'b0;
       result     <= '0;
+      centre     <= '0;
+      second     <= 1'b0;
       vote_idx   <= '0;
       hits       <= '0;
+      hits1      <= '0;
     end else begin
       case (state)
 
@@ -329,22 +235,32 @@ module cal_sar #(
           end else begin
             state    <= S_VOTE;
             result   <= sar_code;
+            centre   <= sar_code;
+            second   <= 1'b0;
             vote_idx <= '0;
             hits     <= '0;
             dac_q    <= dither(sar_code, 2'd0);
           end
         end
 
-        // Dither over C-1 .. C+2, count HIT = 1, then the rounded estimate.
+        // Two rounds, each dithered over centre-1 .. centre+2; the second
+        // round is centred on the first one's estimate.
         S_VOTE: begin
           hits     <= hits_next;
           vote_idx <= vote_idx + 1'b1;
-          if (int'(vote_idx) + 1 >= VOTE_N) begin
-            state   <= S_DONE;
-            dac_q   <= voted(result, hits_next);
-            ready_q <= 1'b1;
+          if (int'(vote_idx) + 1 < VOTE_N) begin
+            dac_q <= dither(centre, 2'(vote_idx + 1'b1));
+          end else if (!second) begin
+            second   <= 1'b1;
+            hits1    <= hits_next;
+            hits     <= '0;
+            vote_idx <= '0;
+            centre   <= recentre(result, hits_next);
+            dac_q    <= dither(recentre(result, hits_next), 2'd0);
           end else begin
-            dac_q <= dither(result, 2'(vote_idx + 1'b1));
+            state   <= S_DONE;
+            dac_q   <= voted(result, centre, hits1, hits_next);
+            ready_q <= 1'b1;
           end
         end
 
