@@ -4,8 +4,10 @@ SHELL := /bin/bash
 CORNER ?= tt
 CD ?= 1p
 RG ?= 0
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl wake enc test core-layout model-check clean
+.PHONY: all rtl wake enc test core-layout core-png model-check clean
 
 all: rtl
 
@@ -30,8 +32,22 @@ enc:
 test:
 	tclsh scripts/test.tcl
 
+# The core's layout from layout/core.tcl, into a fresh build/layout (core.gds and the .mag cells).
 core-layout:
-	@echo "core-layout: not built yet: the core layout comes in a later issue (signoff/pending: nuthatch:core_layout)"; exit 1
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 < /dev/null
+	@test -s build/layout/core.gds || { tail -20 build/layout/magic.log; echo "core-layout: Magic wrote no GDS (build/layout/magic.log)"; exit 1; }
+
+# The committed picture of the core's layout. Magic plots only with a display (its colours
+# come from the display styles), so it runs under xvfb-run, and netpbm converts the PNM.
+core-png: build/layout/core.gds
+	@command -v xvfb-run >/dev/null && command -v pnmtopng >/dev/null || { echo "core-png: needs Debian's xvfb and netpbm (apt-get install xvfb xauth netpbm)"; exit 1; }
+	cd build/layout && xvfb-run -a magic -d XR -noconsole -rcfile $(MAGICRC) ../../layout/plot.tcl > plot.log 2>&1 < /dev/null
+	pnmtopng -compression 9 build/layout/core.pnm > layout/core.png
+
+build/layout/core.gds:
+	$(MAKE) --no-print-directory core-layout
 
 model-check:
 	@echo "model-check: not built yet: the SystemVerilog model comes in a later issue (signoff/pending: nuthatch:model)"; exit 1

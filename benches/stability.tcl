@@ -17,7 +17,26 @@
 
 source [file join [file dirname [info script]] .. blocks rg_codes.tcl]
 
+set root [file normalize [file join [file dirname [info script]] ..]]
 set dir $::env(SIGNOFF_DIR)
+source [file join $root benches runlib.tcl]
+
+# The schematic of csa and stage3, so that the loop can be broken between them, with estimated
+# wire loads written in here: the drawn core is one flat extraction with no inner break point.
+set wire {csa {in 30f x1 40f x2 60f} stage3 {s3 40f csaout 40f}}
+set netlist [slurp $::env(SIGNOFF_NETLIST)]
+set f [open [file join $dir core_schematic.spice] w]
+foreach {block loads} $wire {
+    if {[regexp -nocase -line "^\\s*\\.subckt\\s+$block\\s" $netlist]} continue
+    set text [slurp [file join $root blocks $block.spice]]
+    set caps ""
+    set k 0
+    foreach {node c} $loads { append caps "CW[incr k] $node vss $c\n" }
+    regsub -nocase -line {^\.ends.*$} $text "$caps.ends $block" text
+    puts $f $text
+}
+close $f
+
 set points {}
 foreach cd $rg_codes::grid { lappend points [list $cd [rg_codes::code_for $cd] 0] }
 lappend points [list 1.0 0 1]
@@ -26,6 +45,7 @@ set deck [open [file join $dir stability.sp] w]
 puts $deck "stability: loop gain by double injection at CSAOUT
 .include $::env(SIGNOFF_HEADER)
 .include $::env(SIGNOFF_NETLIST)
+.include $dir/core_schematic.spice
 .param cd=1p b0=0 b1=0 b2=0 rs=0
 Vdd vdd 0 {vdd}
 Vr0 rg0 0 {b0*vdd}
@@ -41,7 +61,8 @@ Xcsa in x2 fbn vbp rst slp vdd vss csa
 Xs3 x2 so rg0 rg1 rg2 slp vdd vss stage3
 Xshf so aout vbls vbsf vdd vss shifter
 Caout aout vss 0.5p
-Vth vth vss 0.3
+Vth vths vss 0.3
+Rth vths vth 1k
 Xdisc aout vth vss vdd op on hit vbpre vdd vss disc
 Xdac vss vss vss vss vss vdd op on vbdac vdd vss dac
 * the break: return side so (stage3 output), forward side fbn (feedback network)

@@ -14,7 +14,7 @@ logic_setup $root $dir wake
 set t_en       100e-9
 set t_small    2100e-9
 set t_big      2300e-9
-set t_settled  3250e-9
+set t_settled  2090e-9
 set t_ramp     3300e-9
 set ramp_from  -0.8e-3
 set ramp_step  0.02e-3
@@ -30,8 +30,8 @@ set stdcells   $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_
 #        line   device         w      l     ng  drain
 set probes {
     vbp    sg13_lv_pmos   4u     0.5u  1   0.6
-    vbls   sg13_lv_pmos   10u    2u    1   0.6
-    vbsf   sg13_lv_nmos   4u     0.5u  1   0.6
+    vbls   sg13_lv_pmos   10u    4u    1   0.6
+    vbsf   sg13_lv_pmos   2.5u   1u    1   0.6
     vbpre  sg13_lv_pmos   12u    0.5u  3   0.6
     vbdac  sg13_lv_pmos   0.15u  4u    1   0.6
 }

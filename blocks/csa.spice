@@ -21,9 +21,18 @@
 .subckt csa in x2 csaout vbp rst slp vdd vss
 * S1: 1.5 mA, moderate inversion for gm1 ~20 mS (>= 15 mS) at a VGS low enough that the shifted
 * node stays <= VDD-0.15 V at ss_1p08_m20 [R4]; 32 fingers of 5 um, a dummy finger at each end.
-XM1   x1 in vss vss sg13_lv_nmos w=160u l=0.13u ng=32
-XMD1  vss vss vss vss sg13_lv_nmos w=5u l=0.13u ng=1
-XMD2  vss vss vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+* Eight separate devices of four fingers, not one: the kit draws L once per instance (2 nm), and
+* at l=0.15u eight draws bring VGS1's spread from 2.2 mV (one device, l=0.13u) to 0.94 mV.
+XM1A  x1 in vss vss sg13_lv_nmos w=20u l=0.15u ng=4
+XM1B  x1 in vss vss sg13_lv_nmos w=20u l=0.15u ng=4
+XM1C  x1 in vss vss sg13_lv_nmos w=20u l=0.15u ng=4
+XM1D  x1 in vss vss sg13_lv_nmos w=20u l=0.15u ng=4
+XM1E  x1 in vss vss sg13_lv_nmos w=20u l=0.15u ng=4
+XM1F  x1 in vss vss sg13_lv_nmos w=20u l=0.15u ng=4
+XM1G  x1 in vss vss sg13_lv_nmos w=20u l=0.15u ng=4
+XM1H  x1 in vss vss sg13_lv_nmos w=20u l=0.15u ng=4
+XMD1  vss vss vss vss sg13_lv_nmos w=5u l=0.15u ng=1
+XMD2  vss vss vss vss sg13_lv_nmos w=5u l=0.15u ng=1
 * S1 load: 60 units of the vbp line = 1.5 mA; l=0.5u keeps its gm (noise) below gm1.
 XM2   x1 vbpf vdd vdd sg13_lv_pmos w=240u l=0.5u ng=60
 * S2: 0.6 mA, gm2 ~10 mS puts the x2 pole far above the crossover with Cc splitting the poles.
@@ -39,7 +48,11 @@ XM4   x2 vbpf vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24
 * multiplies it at CSAOUT by Rf*Cd/tau (x25 at 5 pF): a 300 ns filter left the 5 pF wake-up
 * 0.7 mV off after READY (docs/failures.md).
 XRFL  vbp vbpf vss rppd w=0.5u l=39u b=0
-XCFL  vbpf vdd cap_cmim w=46.9u l=46.9u
+* The 3.3 pF as four units of 23.45 um (46.9 um square in all; +0.2% from the doubled perimeter).
+XCFL1 vbpf vdd cap_cmim w=23.45u l=23.45u
+XCFL2 vbpf vdd cap_cmim w=23.45u l=23.45u
+XCFL3 vbpf vdd cap_cmim w=23.45u l=23.45u
+XCFL4 vbpf vdd cap_cmim w=23.45u l=23.45u
 XMFN  vbp rsl vbpf vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMFP  vbp rslb vbpf vdd sg13_lv_pmos w=4u l=0.13u ng=1
 * rsl = rst or slp (NOR + inverter, minimum devices), rslb its complement.
@@ -49,9 +62,13 @@ XNO3  rslb rst vss vss sg13_lv_nmos w=0.5u l=0.13u
 XNO4  rslb slp vss vss sg13_lv_nmos w=0.5u l=0.13u
 XIV1  rsl rslb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XIV2  rsl rslb vdd vdd sg13_lv_pmos w=1u l=0.13u
-* Miller capacitor 4.0 pF (cap_cmim 51.6 x 51.6 um, 1.5 fF/um2): loop crossover ~130 MHz at 1 pF,
-* code 0 (6 pF gave 88 MHz and a 3.4 ns rise at tt in the scratch rise bench) [R1].
-XCC   ccm x2 cap_cmim w=51.6u l=51.6u
+* Miller capacitor 4.0 pF (51.6 x 51.6 um of cap_cmim, 1.5 fF/um2): loop crossover ~130 MHz at 1 pF,
+* code 0 (6 pF gave 88 MHz and a 3.4 ns rise at tt in the scratch rise bench) [R1]. Four units of
+* 25.8 um, since a drawn unit is at most 30 um a side (+0.2% from the doubled perimeter).
+XCC1  ccm x2 cap_cmim w=25.8u l=25.8u
+XCC2  ccm x2 cap_cmim w=25.8u l=25.8u
+XCC3  ccm x2 cap_cmim w=25.8u l=25.8u
+XCC4  ccm x2 cap_cmim w=25.8u l=25.8u
 * Nulling resistor: >= 1/gm2 at ss_1p08_85, so the Miller zero stays in the left half plane [R2].
 XRZ   x1 ccm vss rppd w=2u l=1.2u b=0
 * Feedback: Cf 200 fF (cap_cmim 11.5 x 11.5 um), Rf 500 kOhm (rhigh 1360 ohm/sq, 0.5 um wide).
@@ -69,8 +86,4 @@ XMR1  rr rsl in vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMR2  rr rslb in rr sg13_lv_pmos w=4u l=0.13u ng=1
 * Sleep: x1 to vss, so S2 is off and nothing floats.
 XMS1  x1 slp vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-* wire load: estimated routing (in with S1 gate strap; x1, x2 with Cc's bottom plate).
-CW1   in vss 30f
-CW2   x1 vss 40f
-CW3   x2 vss 60f
 .ends csa

@@ -49,7 +49,4 @@ XI2P  g2 rg2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XISN  slpb slp vss vss sg13_lv_nmos w=0.5u l=0.13u
 XISP  slpb slp vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMS   x2 slpb vdd vdd sg13_lv_pmos w=2u l=0.13u
-* wire load: estimated routing on S3's source (ladder) and on CSAOUT.
-CW1   s3 vss 40f
-CW2   csaout vss 40f
 .ends stage3

@@ -10,7 +10,7 @@
 // that the slow part of Rf's noise is averaged as well as the fast part.
 module cal_sar #(
     parameter int RST_MIN      = 45,
-    parameter int RST_OK_N     = 2,
+    parameter int RST_OK_N     = 4,
     parameter int RST_MAX      = 100,
     parameter int AGREE_TOL    = 1,
     parameter int SEARCH_GAP   = 6,
@@ -68,7 +68,7 @@ module cal_sar #(
   state_t         state;
   logic [CW-1:0]  cnt;          // cycles in RESET, GAP, EXTRA
   logic [CW-1:0]  settle_cnt;   // cycles since the reset release
-  logic [1:0]     zeros;        // consecutive HIT = 0 decisions in RESET
+  logic [2:0]     inrange;      // consecutive in-range decisions in RESET
   logic [5:0]     trial;        // one-hot trial bit of the running search
   logic [5:0]     prev;         // previous coarse result
   logic           prev_ok;      // prev exists and is not an end code
@@ -135,8 +135,12 @@ module cal_sar #(
   logic [CW-1:0] settle_next;
   assign settle_next = settle_cnt + 1'b1;
 
-  logic [1:0] zeros_next;
-  assign zeros_next = hit ? 2'd0 : ((zeros == 2'd3) ? 2'd3 : zeros + 2'd1);
+  // In RESET the DAC alternates between its end codes: the baseline is within the DAC's
+  // range when code 0 gives HIT = 0 and code 63 gives HIT = 1.
+  logic       in_range;
+  logic [2:0] inrange_next;
+  assign in_range     = ((dac_q == 6'd0) && !hit) || ((dac_q == CODE_MAX) && hit);
+  assign inrange_next = !in_range ? 3'd0 : ((inrange == 3'd7) ? 3'd7 : inrange + 3'd1);
 
   // ---------------------------------------------------------------------------
   // Sequencer: every register on the falling edge of CLK
@@ -149,7 +153,7 @@ module cal_sar #(
       dac_q      <= CODE_MID;
       cnt        <= '0;
       settle_cnt <= '0;
-      zeros      <= '0;
+      inrange    <= '0;
       trial      <= '0;
       prev       <= '0;
       prev_ok    <= 1'b0;
@@ -162,12 +166,12 @@ module cal_sar #(
     end else begin
       case (state)
 
-        // Reset on, DAC at code 0; leave when the baseline is back in range.
+        // Reset on; leave once the baseline is back within the DAC's range.
         S_RESET: begin
-          dac_q <= 6'd0;
-          cnt   <= cnt + 1'b1;
-          zeros <= zeros_next;
-          if (((int'(cnt) + 1 >= RST_MIN) && (int'(zeros_next) >= RST_OK_N)) ||
+          dac_q   <= (dac_q == 6'd0) ? CODE_MAX : 6'd0;
+          cnt     <= cnt + 1'b1;
+          inrange <= inrange_next;
+          if (((int'(cnt) + 1 >= RST_MIN) && (int'(inrange_next) >= RST_OK_N)) ||
               (int'(cnt) + 1 >= RST_MAX)) begin
             rst_q      <= 1'b0;
             settle_cnt <= '0;

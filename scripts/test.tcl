@@ -13,8 +13,10 @@ proc run {args} {
     return [list $rc $last]
 }
 set start [clock seconds]
-lassign [run make rtl] rc
-if {$rc} { puts stderr "make test: the build failed"; exit 1 }
+foreach target {rtl core-layout} {
+    lassign [run make $target] rc
+    if {$rc} { puts stderr "make test: make $target failed"; exit 1 }
+}
 set configs {}
 foreach path [lsort [glob signoff/*.toml]] {
     if {![string match *.limits.toml $path]} { lappend configs $path }
