@@ -1,12 +1,8 @@
 # ---------------------------------------------------------------------------
 # bias_match.tcl  Mismatch of the bias lines and the shifted AOUT
 # ---------------------------------------------------------------------------
-
-# A command bench: signoff runs it once a corner and sample with SIGNOFF_HEADER and
-# SIGNOFF_NETLIST. One operating point holds every comparison. A mismatch-free bias and core
-# set CSAOUT's level, which drives four shifters: both blocks sampled, the bias alone sampled,
-# the shifter alone sampled, and neither. Each line of the sampled bias is read by a
-# mismatch-free copy of its user against the same copy on the mismatch-free bias.
+# Each line of a sampled bias is read by a mismatch-free copy of its user, against the
+# same copy on a mismatch-free bias, in one operating point.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set dir $::env(SIGNOFF_DIR)

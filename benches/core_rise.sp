@@ -2,12 +2,7 @@ core_rise: CSAOUT 10-90% rise of the drawn core alone, 1 pF, code 0 (figure core
 * ---------------------------------------------------------------------------
 * core_rise.sp  Rise bench of the core on its own
 * ---------------------------------------------------------------------------
-* The core is awake (RST and SLP low) at Rg code 0, with Cd = 1 pF on IN. vbp comes from one
-* diode-connected unit of the load line (sg13_lv_pmos w=4u l=0.5u at 25 uA, as in the bias
-* block). CSAOUT carries what the shifter puts on it: its 70 uA of level-shift current and about
-* 0.2 pF. 15k e- = 2.40 fC leave IN in 0.1 ns; the step's 100% is its peak (Rf*Cf ~100 ns makes
-* it decay), and 10% and 90% are taken of (peak - baseline). Also printed: the baseline and the
-* charge gain at CSAOUT.
+* vbp from one unit of the load line; CSAOUT loaded as the shifter loads it.
 Vdd vdd 0 {vdd}
 Vrst rst 0 0
 Vslp slp 0 0

@@ -1,10 +1,8 @@
-dcwindow: operating-point record of the signal path (R4)
-* The whole channel awake and static (PWR high, RST low, latch clock low, DAC at code 32, Cd = 1 pF,
-* code 0, VTH at AOUT). Prints CSAOUT, the shifted node, AOUT, and VDS - VDsat of every device in
-* the signal path (csa, stage3, shifter) and the discriminator's preamplifier (PSP's vdss), and the
-* least of them: dcwin_min_headroom_v; also S1's current and gm, S2's gm and S3's current. Run with `signoff sim ... dcwindow --corner ss_1p08_m20
-* --schematic` (device probes need the schematic's names).
-.include $ROOT/blocks/core.spice
+dcwindow: operating point of the signal path at one corner
+* ---------------------------------------------------------------------------
+* dcwindow.sp  Levels and headroom of the signal path
+* ---------------------------------------------------------------------------
+* Device probes need the schematic's names: run with --schematic.
 .include $ROOT/blocks/channel.spice
 Vdd vdd 0 {vdd}
 Iref iref 0 10u
@@ -12,6 +10,7 @@ Vpwr pwr 0 {vdd}
 Vz z 0 0
 Vd5 d5 0 {vdd}
 Cd in 0 1p
+* channel awake, static, code 0, DAC at 32, VTH at AOUT
 X1 in aout hit vth z pwr z z z z iref z z z z z d5 vdd 0 channel
 Evth vth 0 aout 0 1
 .control
@@ -21,7 +20,7 @@ let shifted = v(x1.xshf.ls)
 let aout_v = v(aout)
 let rg_drop = v(vdd) - v(x1.xcore.xs3.s3)
 print csaout shifted aout_v rg_drop
-* first-stage current and gm, second-stage gm, third-stage current (budgets of csa and stage3)
+* stage currents and gm
 let i_s1_ma = 8*@n.x1.xcore.xcsa.xm1a.nsg13_lv_nmos[ids]*1e3
 let gm1_ms = 8*@n.x1.xcore.xcsa.xm1a.nsg13_lv_nmos[gm]*1e3
 let gm2_ms = @n.x1.xcore.xcsa.xm3.nsg13_lv_nmos[gm]*1e3
@@ -33,7 +32,7 @@ let h_s2 = v(x1.xcore.x2) - 0 - @n.x1.xcore.xcsa.xm3.nsg13_lv_nmos[vdss]
 let h_s2load = v(vdd) - v(x1.xcore.x2) - @n.x1.xcore.xcsa.xm4.nsg13_lv_pmos[vdss]
 let h_s3 = v(x1.xcore.xs3.s3) - v(x1.csaout) - @n.x1.xcore.xs3.xm1.nsg13_lv_pmos[vdss]
 let h_shsrc = v(vdd) - v(x1.xshf.ls) - @n.x1.xshf.xm1.nsg13_lv_pmos[vdss]
-let h_foll = v(vdd) - v(aout) - @n.x1.xshf.xm2.nsg13_lv_nmos[vdss]
+let h_foll = v(vdd) - v(aout) - @n.x1.xshf.xm2a.nsg13_lv_nmos[vdss]
 let h_fsink = v(aout) - 0 - @n.x1.xshf.xm3.nsg13_lv_nmos[vdss]
 let h_pretail = v(vdd) - v(x1.xdisc.tl) - @n.x1.xdisc.xmt.nsg13_lv_pmos[vdss]
 let h_prea = v(x1.xdisc.tl) - v(x1.xdisc.lp) - @n.x1.xdisc.xma.nsg13_lv_pmos[vdss]

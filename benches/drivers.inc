@@ -5,9 +5,12 @@
 * NAME_src. VTH comes from the periphery's reference buffer through its stated output resistance
 * (1 kOhm) and line (1 pF), so the preamplifier's kickback reaches it as it would on the chip.
 * The drivers have a supply of their own at the channel's level, so they are in no figure of the
-* channel's supply current.
+* channel's supply current. It has 1 ohm and 10 pF of decoupling: an ideal source alone stalled
+* the solver at a clock edge of the threshold bench.
 
-Vdrv      vdrv 0 {vdd}
+Vdrv      vdrv0 0 {vdd}
+Rdrv      vdrv0 vdrv 1
+Cdrv      vdrv 0 10p
 
 * clock and codes
 Xdrv_clk  clk  clk_src  vdrv 0 sg13g2_buf_4

@@ -1,11 +1,9 @@
 noise: ENC at Cd = 1 pF, Rg code 0, 20 ns CR-RC weighting (figure noise.enc_1p_e)
-* The whole channel on transistors, awake and static (PWR high, RST low, latch clock low, DAC at
-* code 32). .noise gives the output noise after a noiseless CR-RC shaper (tau = 20 ns) behind
-* AOUT; the gain per electron comes from a 15k e- transient through the same shaper in the same
-* run. ENC = rms noise / (shaper peak per electron). The shaper is built of controlled sources
-* (a G element across its own nodes is a noiseless resistor), so it adds no noise.
-* `make enc CD=.. RG=..` runs this deck with other values of cd, b0, b1, b2 (signoff sim --at):
-* it prints enc_e at every point, and the row's figure enc_1p_e only at 1 pF, code 0.
+* ---------------------------------------------------------------------------
+* noise.sp  ENC at AOUT through a 20 ns CR-RC
+* ---------------------------------------------------------------------------
+* The shaper is controlled sources (a G element across its own nodes is a noiseless
+* resistor), so it adds no noise. `make enc` runs this deck at other cd and codes.
 .include $ROOT/blocks/core.spice
 .include $ROOT/blocks/channel.spice
 .param cd=1p b0=0 b1=0 b2=0 qe=15000

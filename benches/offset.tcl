@@ -18,12 +18,12 @@ if {![string is integer -strict $mask] || $mask < 1 || $mask > 31} {
 set sampled {}
 foreach b $blocks bit {1 2 4 8 16} { if {$mask & $bit} { lappend sampled $b } }
 foreach b $blocks { set cell($b) [expr {$b in $sampled ? $b : "${b}_nm"}] }
+set cell(core) [expr {"core" in $sampled ? "core_sch" : "core_sch_nm"}]
 
-# Netlists: the leaf cells, the core's composition unless the core is a leaf, and their copies
+# Netlists: the leaf cells and the core's schematic with estimated wire loads, as in the
+# threshold bench (the extracted core merges parallel fingers, so it draws one mismatch a group).
 set cells [slurp $::env(SIGNOFF_NETLIST)]
-if {![regexp -nocase -line {^\s*\.subckt\s+core\s} $cells]} {
-    append cells \n [slurp [file join $root blocks core.spice]]
-}
+append cells \n [core_schematic $root]
 set f [open [file join $dir cells_all.spice] w]
 puts $f $cells
 puts $f [nomismatch $cells]
@@ -51,7 +51,7 @@ Cd    in 0 1p
 Vddr  vddr 0 {vdd}
 Irefr irefr 0 10u
 Xrb   irefr vddr slpr vbpr vblsr vbsfr vbprer vbdacr vddr 0 bias_nm
-Xrc   inr csaoutr z z z vbpr z slpr vddr 0 core_nm
+Xrc   inr csaoutr z z z vbpr z slpr vddr 0 core_sch_nm
 Xrs   csaoutr aoutr vblsr vbsfr vddr 0 shifter_nm
 Cdr   inr 0 1p
 
@@ -59,7 +59,7 @@ Cdr   inr 0 1p
 Vdds  vdds 0 {vdd}
 Irefs irefs 0 10u
 Xsb   irefs vdds slps vbps vblss vbsfs vbpres vbdacs vdds 0 bias
-Xsc   ins csaouts z z z vbps z slps vdds 0 core
+Xsc   ins csaouts z z z vbps z slps vdds 0 core_sch
 Xss   csaouts aouts vblss vbsfs vdds 0 shifter
 Cds   ins 0 1p
 

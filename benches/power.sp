@@ -1,11 +1,8 @@
 power: active power at typical and power-down supply current (figures power.active_mw, power.sleep_ua)
-* The whole channel on transistors with the calibration logic (d_cosim), Cd = 1 pF, Rg code 0.
-* It starts from the sleep operating point: EN low, IREF off, and CLK running at 100 MHz through
-* the sleep [R7]. Sleep current: the channel's supply current averaged over 200 ns (50-250 ns).
-* EN rises at 0.3 us (IREF follows it); the logic wakes and calibrates the channel; active power:
-* the channel's supply power averaged over the 500 ns after READY rises. VTH comes from a replica
-* front on its own supply and IREF, never in these figures [R9]. The logic's own clock power is
-* not in ngspice (the datasheet adds the flow's figure).
+* ---------------------------------------------------------------------------
+* power.sp  Sleep current and active power of the channel
+* ---------------------------------------------------------------------------
+* The logic's own clock power is not in ngspice; the datasheet adds the flow's figure.
 .include $ROOT/blocks/core.spice
 .include $ROOT/blocks/channel.spice
 .include $ROOT/benches/logic.inc

@@ -1,10 +1,9 @@
 rise: 10-90% rise time at AOUT for 15k electrons (figures rise.tr_1p_ns, rise.tr_5p_ns)
-* The whole channel on transistors, awake (PWR high, RST low), latch clock held low, DAC at code
-* 32, VTH at 0.3 V. 15k e- = 2.40 fC leave IN in 0.1 ns (current out of IN is a hit, AOUT rises).
-* The step's 100% is its peak (Rf*Cf ~100 ns makes it decay); 10% and 90% of (peak - baseline).
-* Two runs in one deck: Cd = 1 pF at code 0, then Cd = 5 pF at code 7 (each measure has its own
-* name, so a measure that finds nothing leaves its figure undefined, never an older value).
-* Also printed: the rise at CSAOUT (the shifter's share [R8]) and the charge gain at AOUT.
+* ---------------------------------------------------------------------------
+* rise.sp  Rise time at AOUT, 1 pF and 5 pF
+* ---------------------------------------------------------------------------
+* Two runs in one deck, each measure under its own name: a measure that finds nothing
+* leaves its figure undefined, never an older value.
 .include $ROOT/blocks/core.spice
 .include $ROOT/blocks/channel.spice
 .param cd=1p b0=0 b1=0 b2=0

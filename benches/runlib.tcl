@@ -25,6 +25,7 @@ proc ngspice_run {dir name who} {
     set f [open $log]; set text [read $f]; close $f
     foreach {try options} {1 "reltol=1e-3" 2 "reltol=1e-3 maxord=1"} {
         if {![string match "*Timestep too small*" $text]} break
+        file copy -force $log [file join $dir ${name}_stall$try.log]
         set f [open [file join $dir $name.sp]]; set deck [read $f]; close $f
         set f [open [file join $dir ${name}_retry$try.sp] w]
         puts -nonewline $f [string map [list "\nVdd vdd 0 {vdd}\n" "\nVdd vdd 0 {vdd}\n.option $options\n"] $deck]
@@ -74,3 +75,47 @@ proc nomismatch {text} {
 }
 
 proc slurp {path} { set f [open $path]; set text [read $f]; close $f; return $text }
+
+# The StrongARM's tail switch and input pair, copied out of the disc subcircuit without
+# mismatch, in the state that starts an evaluation: tail on, gates on glp and gln, drains ld1
+# and ld2. The comparator's noise estimates refer the pair's noise through the preamplifier.
+proc latch_pair {netlist} {
+    set inside 0
+    set lines {}
+    foreach line [split [string map [list "\n+" " "] $netlist] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+disc\s} $line]} { set inside 1; continue }
+        if {$inside && [regexp -nocase {^\s*\.ends} $line]} break
+        if {!$inside} continue
+        regsub {\s;.*$} $line {} line
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[regexp -nocase {^xml[012]$} [lindex $tokens 0]]} {
+            set nodes {}
+            foreach node [lrange $tokens 1 4] {
+                lappend nodes [string map {ts lts d1 ld1 d2 ld2 lp glp ln gln ckb 0} [string tolower $node]]
+            }
+            lappend lines "[lindex $tokens 0]c [join $nodes] [join [lrange $tokens 5 end]] mm_ok=0"
+        }
+    }
+    if {[llength $lines] != 3} { error "the latch's tail switch and input pair (XML0-2) are not in the disc subcircuit" }
+    return [join $lines \n]
+}
+
+# The core's schematic under other names (core_sch, csa_sch, stage3_sch), with estimated wire
+# loads, for benches that want it beside, or instead of, the drawn core's extraction.
+proc core_schematic {root} {
+    set wire {csa {in 30f x1 40f x2 60f} stage3 {s3 40f csaout 40f}}
+    set out ""
+    foreach block {csa stage3 core} {
+        set text [slurp [file join $root blocks $block.spice]]
+        set caps ""
+        set k 0
+        if {[dict exists $wire $block]} {
+            foreach {node c} [dict get $wire $block] { append caps "CW[incr k] $node vss $c\n" }
+        }
+        regsub -nocase -line {^\.ends.*$} $text "$caps.ends" text
+        regsub -all -nocase -line {^(\s*\.subckt\s+\S+)} $text {\1_sch} text
+        regsub -all -nocase -line {^(\s*x\S+.*\s)(csa|stage3)\s*$} $text {\1\2_sch} text
+        append out $text \n
+    }
+    return $out
+}

@@ -1,19 +1,8 @@
-# stability.tcl: loop phase margin of the charge amplifier (figure stability.pm_deg).
-#
-# A command bench: signoff runs it once a corner with SIGNOFF_HEADER (models, corner, vdd) and
-# SIGNOFF_NETLIST (the leaf blocks); it writes one ngspice deck in SIGNOFF_DIR, runs it, and
-# prints pm_deg once for every point. Points: Cd from 1 to 5 pF in 0.25 pF steps, each at the
-# Rg code that blocks/rg_codes.tcl assigns to it (so each code's lowest Cd is among them), and
-# the reset state (RST high: Rrst across Rf, the largest feedback factor) at 1 pF, code 0.
-#
-# Method: Tian's double injection (a voltage and a current injection, T = (Tv Ti - 1) /
-# (Tv + Ti + 2)), exact for a bilateral break. The break sits at CSAOUT, between stage3's output
-# and the feedback network (Cf, Rf, reset) of the csa: IN is one node inside the csa (S1's gate
-# and the feedback network), while every signal of the main loop also passes CSAOUT, and the
-# double injection gives the same loop gain at any break of a single loop. The two injections
-# are two copies of the front (bias, csa, stage3, shifter, discriminator and DAC as AOUT's load,
-# 0.5 pF monitor) in one netlist, so one AC analysis gives both. Each point also prints the
-# crossover and the third stage's gain A3 = |v(csaout)/v(x2)| at 1 MHz.
+# ---------------------------------------------------------------------------
+# stability.tcl  Loop phase margin of the charge amplifier
+# ---------------------------------------------------------------------------
+# Tian's double injection at CSAOUT: both injections are copies of the front in one
+# netlist, so one AC analysis gives both.
 
 source [file join [file dirname [info script]] .. blocks rg_codes.tcl]
 
@@ -21,20 +10,10 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set dir $::env(SIGNOFF_DIR)
 source [file join $root benches runlib.tcl]
 
-# The schematic of csa and stage3, so that the loop can be broken between them, with estimated
-# wire loads written in here: the drawn core is one flat extraction with no inner break point.
-set wire {csa {in 30f x1 40f x2 60f} stage3 {s3 40f csaout 40f}}
-set netlist [slurp $::env(SIGNOFF_NETLIST)]
+# The schematic of csa and stage3 with estimated wire loads, so that the loop can be broken
+# between them: the drawn core is one flat extraction with no inner break point.
 set f [open [file join $dir core_schematic.spice] w]
-foreach {block loads} $wire {
-    if {[regexp -nocase -line "^\\s*\\.subckt\\s+$block\\s" $netlist]} continue
-    set text [slurp [file join $root blocks $block.spice]]
-    set caps ""
-    set k 0
-    foreach {node c} $loads { append caps "CW[incr k] $node vss $c\n" }
-    regsub -nocase -line {^\.ends.*$} $text "$caps.ends $block" text
-    puts $f $text
-}
+puts $f [core_schematic $root]
 close $f
 
 set points {}
@@ -57,8 +36,8 @@ Vrst rst 0 {rs*vdd}
 Iref iref vss 10u
 Xbias iref vdd slp vbp vbls vbsf vbpre vbdac vdd vss bias
 Cd in vss {cd}
-Xcsa in x2 fbn vbp rst slp vdd vss csa
-Xs3 x2 so rg0 rg1 rg2 slp vdd vss stage3
+Xcsa in x2 fbn vbp rst slp vdd vss csa_sch
+Xs3 x2 so rg0 rg1 rg2 slp vdd vss stage3_sch
 Xshf so aout vbls vbsf vdd vss shifter
 Caout aout vss 0.5p
 Vth vths vss 0.3

@@ -26,17 +26,20 @@ proc value {text name} {
 # set once per chip, so it is drawn from a mismatch-free copy; a sampled replica beside it gives
 # the offset that it would add. Both runs place the channel's blocks first and in the same order,
 # so they draw the same mismatch (run 2 checks AOUT against run 1).
+# The core is simulated from its schematic with estimated wire loads: the extracted netlist
+# merges parallel fingers into one instance (M=n), which draws one mismatch for a whole group
+# where the schematic draws one a device (S1 is eight devices for that reason).
 set cells [slurp $::env(SIGNOFF_NETLIST)]
-if {![regexp -nocase -line {^\s*\.subckt\s+core\s} $cells]} {
-    append cells \n [slurp [file join $root blocks core.spice]]
-}
+append cells \n [core_schematic $root]
 set f [open [file join $dir cells_all.spice] w]
 puts $f $cells
 puts $f [nomismatch $cells]
 close $f
 
+if {[catch {latch_pair $cells} pair]} { puts stderr "threshold: $pair"; exit 1 }
+
 set channel "Xbias iref vdd slp vbp vbls vbsf vbpre vbdac vdd 0 bias
-Xcore in csaout rg0 rg1 rg2 vbp rst slp vdd 0 core
+Xcore in csaout rg0 rg1 rg2 vbp rst slp vdd 0 core_sch
 Xshf  csaout aout vbls vbsf vdd 0 shifter
 Xdisc aout vth clk pwr op on hit vbpre vdd 0 disc
 Xdac  d0 d1 d2 d3 d4 d5 op on vbdac vdd 0 dac
@@ -46,7 +49,7 @@ Cmon  aout 0 0.5p"
 set replica "Vddr  vddr 0 {vdd}
 Irefr irefr 0 10u
 Xrb   irefr vddr slpr vbpr vblsr vbsfr vbprer vbdacr vddr 0 bias_nm
-Xrc   inr csaoutr 0 0 0 vbpr 0 slpr vddr 0 core_nm
+Xrc   inr csaoutr 0 0 0 vbpr 0 slpr vddr 0 core_sch_nm
 Xrs   csaoutr aoutr vblsr vbsfr vddr 0 shifter_nm
 Cdr   inr 0 1p"
 
@@ -75,7 +78,7 @@ $replica
 Vdds  vdds 0 {vdd}
 Irefs irefs 0 10u
 Xsb   irefs vdds slps vbps vblss vbsfs vbpres vbdacs vdds 0 bias
-Xsc   ins csaouts 0 0 0 vbps 0 slps vdds 0 core
+Xsc   ins csaouts 0 0 0 vbps 0 slps vdds 0 core_sch
 Xss   csaouts aouts vblss vbsfs vdds 0 shifter
 Cds   ins 0 1p
 
@@ -85,6 +88,16 @@ Xdan  0 0 0 0 0 vdd opn onn vbdac vdd 0 dac_nm
 Van   an 0 DC {aout_level} AC 1
 Vvn   vn 0 DC {aout_level}
 .param aout_level = 0.3
+* its latch's input pair at the start of an evaluation, gates at the preamplifier's output
+Egp   glp0 0 xdn.lp 0 1
+Egn   gln 0 xdn.ln 0 1
+Vgp   glp glp0 DC 0 AC 1
+Vd1   ld1 ldc 0
+Vd2   ld2 ldc 0
+Vdc   ldc 0 0.2
+Hd1   o1 0 Vd1 1k
+Hd2   o2 0 Vd2 1k
+$pair
 
 .include $root/benches/drivers.inc
 Vclk  clk_src 0 0
@@ -128,13 +141,18 @@ print slow_corner_hz
 noise v(aout) Iin dec 20 5e6 3e9
 let sig_fast_v = onoise_total
 print sig_fast_v
-* the comparator alone: the preamplifier's output noise over its band, over its gain
+* the comparator alone, an estimate from .noise (no periodic noise analysis in ngspice): the
+* preamplifier's output noise over its band and the latch pair's input noise, over the gain
 ac dec 1 1e3 1e4
 let gain_pre = abs(v(xdn.ln) - v(xdn.lp))\[0\]
 print gain_pre
 noise v(xdn.ln, xdn.lp) Van dec 20 1e5 1e10
 let cmp_out_v = onoise_total
 print cmp_out_v
+* the latch pair's input noise up to 1/(2 Tint), Tint = 0.1 ns
+noise v(o1, o2) Vgp dec 20 1e3 5e9
+let latch_in_v = inoise_total
+print latch_in_v
 setplot op1
 * balance points: VTH swept about the replica's level at each code, balance where the
 * preamplifier's drains are equal
@@ -160,7 +178,7 @@ print gq_mv_per_ke
 .end"
 close $f
 set t1 [ngspice static]
-foreach name {v_csaout v_aout v_rep replica_offset_mv slow_corner_hz sig_slow_v sig_fast_v gain_pre cmp_out_v lsb_mv range_lo_mv range_hi_mv bal32_rel_mv gq_mv_per_ke} {
+foreach name {v_csaout v_aout v_rep replica_offset_mv slow_corner_hz sig_slow_v sig_fast_v gain_pre cmp_out_v latch_in_v lsb_mv range_lo_mv range_hi_mv bal32_rel_mv gq_mv_per_ke} {
     set r1($name) [value $t1 $name]
 }
 
@@ -176,7 +194,7 @@ foreach name {v_csaout v_aout v_rep replica_offset_mv slow_corner_hz sig_slow_v 
 # c. 20 ns after READY, noise off: the servo again, from the trip point that run 1 predicts for the
 #    calibrated code, so that it reaches trip points that an end code leaves far from balance.
 set t_cal 650e-9
-set r1(sig_cmp_v) [expr {$r1(cmp_out_v) / $r1(gain_pre)}]
+set r1(sig_cmp_v) [expr {hypot($r1(cmp_out_v), $r1(latch_in_v)) / $r1(gain_pre)}]
 set tau [expr {1.0 / (2 * 3.14159265 * $r1(slow_corner_hz))}]
 set a [expr {exp(-10e-9 / $tau)}]
 set sig_slow_in [expr {$r1(sig_slow_v) * sqrt((1 + $a) / (1 - $a))}]

@@ -1,5 +1,7 @@
-* core: the charge amplifier, csa + stage3, nothing else: the unit that is drawn and extracted.
-* Ports: in csaout rg0 rg1 rg2 vbp rst slp vdd vss
+* ---------------------------------------------------------------------------
+* core.spice  The drawn unit: csa and stage3
+* ---------------------------------------------------------------------------
+
 .subckt core in csaout rg0 rg1 rg2 vbp rst slp vdd vss
 Xcsa in x2 csaout vbp rst slp vdd vss csa
 Xs3  x2 csaout rg0 rg1 rg2 slp vdd vss stage3

@@ -1,14 +1,8 @@
-# rg_codes.tcl: the Rg code table of the third stage, code -> range of pixel capacitance.
-#
-# One file, read by the stability bench (benches/stability.tcl), the Makefile's checks of CD and
-# RG, and the datasheet. Code 0 (largest Rg, lowest third-stage gain) serves the smallest pixels,
-# where the feedback factor is largest; each higher code adds open-loop gain for a larger pixel,
-# so the loop crossover and the rise time stay near the 1 pF figures. Ranges are in pF, lower
-# bound included, upper bound excluded except for code 7, which ends at 5 pF.
-#
-# Chosen from the loop-gain sweep of the schematic at tt (csa + stage3 + shifter, Cd 1-5 pF,
-# every code): the phase margin stays above 69 deg at every code and Cd, so the table is set by
-# speed alone, in steps of 0.5 pF (see docs/failures.md and the stability bench's output).
+# ---------------------------------------------------------------------------
+# rg_codes.tcl  Rg code table of the third stage
+# ---------------------------------------------------------------------------
+# Ranges in pF, lower bound included, upper excluded; code 7 ends at 5 pF. Set by speed:
+# the phase margin stays above 69 deg at every code and Cd (stability bench).
 
 namespace eval rg_codes {
     # code {lowest Cd in pF} {highest Cd in pF}

@@ -1,58 +1,161 @@
-Design review: cases from the second review of the plan
-=======================================================
+Design review
+=============
 
-The second review read the plan and the specification without simulating. Each case below held
-for the plan as written; each entry says, in short, what the plan would have let through and what
-the project now does about it. The status of each is also in ``docs/review.md`` and, where a part
-is not built yet, in ``signoff/pending``.
+1. Review table
+---------------
 
-1. A 5 pF pixel is still charging when the reset ends
------------------------------------------------------
-In sleep the reset holds IN at 0 V; on waking, IN must charge to VGS1 (~0.5 V) through the reset
-resistor, which at 5 pF and the slow corner takes longer than the planned fixed 250 ns of reset.
-After a fixed reset, Rf alone would finish the job far more slowly, with CSAOUT railed, and the
-calibration would run late or on a railed baseline; no bench woke a 5 pF channel.
+The plan was reviewed twice before design work, and the first cut's wake-up was reviewed once
+more. The table below holds every failing case found, its severity, what the design does about
+it and the bench, test or run that covers it. "CI run" is ``signoff run`` on
+``signoff/nuthatch.toml`` or ``signoff/core.toml`` as ``make test`` calls it; rows name the
+locked rows of the specification that the run judges.
 
-Now: the logic holds RST for at least 250 ns and then until the comparator, at code 0 (threshold
-12.8 mV above VTH), reports AOUT below threshold twice in a row, bounded at 1 us
-(``rtl/cal_sar.sv``: RST_MIN, RST_OK_N, RST_MAX). The wake bench runs both Cd = 1 pF at code 0
-and Cd = 5 pF at code 7 at every corner and reports the worse of each figure.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 34 30
 
-2. The settling test accepts a railed or still drifting baseline
----------------------------------------------------------------
-Two coarse searches that agree within 1 LSB were taken as "settled". A railed baseline gives the
-same end code every time, so it agrees; a slowly drifting one moves less than 1 LSB between two
-searches long before it is within 0.05 mV.
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Third stage with a current-source load puts the CSAOUT pole below the crossover
+     - serious
+     - rppd load R_L3 ~0.65 kOhm, A3 ~2 at code 0 rising with the code
+     - stability bench (prints A3 and the crossover of each point), CI run, row phase_margin
+   * - R2
+     - Miller zero and three non-dominant poles at ff_1p32_m20
+     - serious
+     - series nulling Rz; phase budgeted by the loop-gain bench at every Cd and code
+     - stability bench, Tian double injection, Cd 1-5 pF in 0.25 pF steps at each code of
+       ``blocks/rg_codes.tcl`` and the reset state; CI run, row phase_margin
+   * - R3
+     - Signal polarity: edge counts pass a channel that never fires
+     - serious
+     - one sign table; per-cycle counts; a 1.5 ke- pulse that must not fire
+     - wake bench: hit_15k needs HIT = 0 the cycle before; false_hits = 999 when READY never
+       rises; CI run, rows hit_15k, false_hits, job_tt
+   * - R4
+     - DC window at 1.08 V leaves the shifter and preamplifier no headroom
+     - serious
+     - level shift of 0.25-0.35 V through rppd bypassed by Cb; PMOS-input preamplifier and
+       latch; current-sourcing DAC
+     - dcwindow bench (``signoff sim ... dcwindow --schematic``, by hand), shifter_dc bench
+   * - R5
+     - LSB and range only closed at tt
+     - serious
+     - constant-gm preamplifier tail and DAC units from IREF: the LSB is a current times a
+       resistor; voting over the slow noise
+     - threshold bench (LSB and range per sample), disc_dc bench at five corners
+   * - R6
+     - Sleep state and wake-up through Rf
+     - serious
+     - x1 to vss, x2 to vdd, 50 kOhm reset across Rf in sleep and after EN, held until the
+       baseline is inside the DAC's range
+     - wake bench from the sleep operating point, 1 pF and 5 pF, every corner; stability bench's
+       reset state; CI run, row wake
+   * - R7
+     - Clocked latch in sleep
+     - serious
+     - ``pwr`` gates the latch clock and holds HIT at 0
+     - power bench with CLK running through sleep; CI run, row sleep_current
+   * - R8
+     - Shifter doublet adds a slow tail to the rise
+     - serious
+     - Cb over R_ls with Cb/(Cb + C_ls) within 3 % of 1
+     - rise bench prints the rise at CSAOUT beside AOUT; shifter_dc bench prints the ratio
+   * - R9
+     - Replica on the measured supply
+     - serious
+     - replica front on its own supply and IREF
+     - wake, power and threshold benches (replica on vddr); CI run, row active_power
+   * - R10
+     - CI time of the threshold bench
+     - serious
+     - each sample starts awake; one calibration transient a sample; servo trip points
+     - the threshold bench prints its run time a sample; missed, see ``signoff/pending``
+       (the core and the kit-cell drivers in the transient)
+   * - R11
+     - Shifter noise
+     - minor
+     - none met: the shift source copies the IREF device with no mirror stage, for matching,
+       and no line filter, for the start-up, so its noise reaches the shift node
+     - noise bench's contributions (``make enc``); budget missed, ENC row met
+   * - R12
+     - Fixed settle count holds tt to the slowest corner
+     - minor
+     - the wait ends after two coarse searches agree within 1 LSB, never at an end code
+     - wake bench at every corner; ``rtl/cal_sar.sv``
+   * - R13
+     - Calibration error budget: search and vote add error of their own
+     - serious
+     - comparator's own noise added to the bench from .noise; slow noise generated with the
+       Rf*Cf correlation that .noise gives; a second vote round centred on the first round's
+       estimate, 640 ns in all
+     - threshold bench: noise sizes, calibrated error in LSB a sample; CI run, row dispersion
+   * - R14
+     - DAC range against the raw offsets
+     - serious
+     - replica drawn without mismatch (its offset printed); raw offset brought to the 2.7 mV
+       budget: bias with no mirror stage on the shift current, S1 as eight devices, larger
+       follower and sink
+     - threshold bench prints raw_offset_mv and replica_offset_mv; offset bench by block
+       (``--at sampled=N``)
+   * - R15
+     - Circuit faults escape a drawn core
+     - serious
+     - a core fault patches schematic and layout script alike
+     - fault x2_sleep_pullup (caught by sleep_current on the extracted core); LVS of the
+       patched copy
+   * - R16
+     - Logic sleep current
+     - serious
+     - not built yet: comes with the logic flow
+     - ``signoff/pending`` (logic_sleep_clock)
+   * - R17
+     - Logic fault hidden by the vote
+     - minor
+     - not built yet: comes with the logic bench
+     - ``signoff/pending`` (fault_sar_polarity)
+   * - C1
+     - A 5 pF pixel still charging when the reset ends
+     - serious
+     - the reset lasts at least 450 ns and until four decisions in a row, alternating code 0
+       and code 63, find the baseline inside the DAC's range, bounded at 1 us
+     - wake bench, 5 pF at code 7 beside 1 pF, every corner; CI run, row wake
+   * - C2
+     - The settling test accepts a railed or drifting baseline
+     - serious
+     - end codes never agree; searches 60 ns apart; a fixed wait after agreement; a bound
+     - wake bench: AOUT over the vote against AOUT before the pulses, at most 0.1 mV apart
+   * - C3
+     - No figure checks the threshold that a real wake-up leaves
+     - serious
+     - after the pulses the wake bench ramps dVth and finds the trip point left
+     - wake bench: t_ready_us = 999 when the trip point lies more than 0.55 mV from balance
+   * - C4
+     - Sleep current leaves out the logic's clock
+     - serious
+     - not built yet: the clock gate comes with the logic flow
+     - ``signoff/pending`` (logic_sleep_clock)
+   * - C5
+     - Rise and ENC signed off on a core with no wiring
+     - serious
+     - the core is drawn; rise, noise, wake and power simulate its C-only extraction (Magic's,
+       parallel fingers merged, matched by signoff); stability breaks the loop inside the core and
+       threshold draws mismatch a device, so both simulate its schematic with wire loads
+     - CI run of ``signoff/nuthatch.toml`` (core as a leaf with its layout), rows rise_1p and
+       enc_1p; ``signoff/core.toml`` (drc, lvs, pex, the extracted core's CSAOUT rise)
 
-Now: end codes (0, 63) never count as agreement, the two searches are at least 60 ns apart, and
-agreement is followed by a fixed wait of 450 ns (three Rf*Cf at ss_1p08_m20: 1 mV to 0.05 mV),
-all bounded by a count set at ss_1p08_m20 (750 ns from the reset release).
+2. Notes on the cases
+---------------------
 
-3. No figure checks the threshold that a real wake-up leaves
------------------------------------------------------------
-t_ready_us only timed READY, and the pulse test accepts any threshold between 1.5 and 15 ke-,
-while the threshold bench starts from a settled operating point and never sees wake-up settling.
+R11 is left missed on purpose: the shift current is the one quantity whose random error the
+calibration cannot afford, and a filter on its line slowed the start-up past the reset. The
+ENC row holds with margin.
 
-Now: after the pulses the wake bench ramps dVth in 0.02 mV steps (0.05 LSB) over +-0.8 mV and
-finds the trip point that the wake-up's calibration left; t_ready_us is reported as 999 when that
-trip point lies more than 0.3 mV (0.75 LSB) from balance, where a calibration on a settled
-baseline leaves it (within half an LSB).
-
-4. The sleep current leaves out the logic's clock
--------------------------------------------------
-CLK keeps running in sleep; the logic is only held in reset, and its ~65 flip-flops' clock pins
-alone would draw more than the 5 uA limit at 1.32 V, while d_cosim draws no supply current.
-
-Now: not built yet. The logic's header says that its clock is not gated; the clock gate and the
-logic's sleep current from the flow's netlist (added to sleep_ua at ff_1p32_85) come with the
-logic flow, and are on the pending list.
-
-5. Rise time and ENC could be signed off on a core with no wiring capacitance
-----------------------------------------------------------------------------
-Both rows want the core extracted, but the plan's benches would simply include the core's
-netlist, which loses its estimated wire loads once the core is drawn.
-
-Now: not built yet (there is no layout). Until the core is drawn, its schematic keeps explicit
-wire-load capacitors and the rows rise_1p and enc_1p are judged on the schematic, which the
-pending list says. The layout issue must make the rise and noise benches use the core netlist
-extracted from the current layout in the same run, and fail if it is missing.
+C3 changed after the first cut. A noise-free transient gives the comparator no dither, so the
+vote resolves the balance no finer than 1 LSB, and a trip point up to 1 LSB from balance is the
+correct result there. The wake bench therefore checks the baseline's movement directly and bounds
+the trip point at 1 LSB of the window's top (0.45 mV) plus that movement.

@@ -1,6 +1,7 @@
-# check_args.tcl: the Makefile's argument checks; one line naming the accepted values, exit 1.
-#   tclsh scripts/check_args.tcl corner VALUE
-#   tclsh scripts/check_args.tcl cd VALUE rg VALUE
+# ---------------------------------------------------------------------------
+# check_args.tcl  Argument checks of the Makefile
+# ---------------------------------------------------------------------------
+
 source [file join [file dirname [info script]] .. blocks rg_codes.tcl]
 set corners {tt ss_1p08_m20 ss_1p08_85 ff_1p32_m20 ff_1p32_85}
 foreach {what value} $argv {

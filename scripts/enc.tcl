@@ -1,6 +1,7 @@
-# enc.tcl: `make enc CD=.. RG=..`: ENC at one pixel capacitance and Rg code, typical corner.
-# Runs the noise bench (benches/noise.sp) through signoff with the point's parameters and prints
-# the ENC and the figures it rests on. Arguments were checked by scripts/check_args.tcl.
+# ---------------------------------------------------------------------------
+# enc.tcl  make enc: ENC at one point
+# ---------------------------------------------------------------------------
+
 lassign $argv cd rg
 set cmd [list signoff sim signoff/nuthatch.toml noise --corner tt --at cd=$cd \
     --at b0=[expr {$rg & 1}] --at b1=[expr {($rg >> 1) & 1}] --at b2=[expr {($rg >> 2) & 1}]]

@@ -1,7 +1,8 @@
-# test.tcl: `make test`, the project's test (CI runs it through .ci/run).
-# Builds everything from source, runs `signoff run` whole on each configuration in signoff/,
-# prints signoff/pending, and fails on SIGNOFF FAIL or SIGNOFF ERROR (or any other exit but 0).
-# Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the pending list.
+# ---------------------------------------------------------------------------
+# test.tcl  make test: build, then sign off
+# ---------------------------------------------------------------------------
+# Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is pending.
+
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 proc run {args} {

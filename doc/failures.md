@@ -73,23 +73,81 @@ the block under `signoff sim` at the corner given, or the project's benches).
 - Cause: ideal steps in B-sources and trrandom sources, and a noise-free latch resolving from
   nothing, with reltol 1e-3.
 - Fix: dVth, windows and servo rates as smooth functions (PWL gates, v(ready)/vdd), trrandom steps
-  through a 0.3 ns RC, rshunt = 1 TOhm, and reltol back to 1e-4 (the kit note's value). A run that
-  still stalls is run again with reltol 1e-3, then with first-order Gear (benches/runlib.tcl), and
-  says so. Still open: in the CI run one threshold sample of 24 (sample 15) stalled all three times.
+  through a 0.3 ns RC, a shunt of 10 pS from every node (rshunt = 1e11; 1 pS still left two
+  threshold samples of 24 and the 5 pF wake case at tt stalled at a decision, and 10 pS ran all
+  three through; scratch reruns of those decks), and reltol back to 1e-4 (the kit note's value).
+  A run that still stalls is run again with reltol 1e-3, then with first-order Gear
+  (benches/runlib.tcl), keeps the stalled log, and says so on its line.
 
-## 9. Channel-to-replica offsets beyond the DAC's range (threshold bench, open)
+## 9. Channel-to-replica offsets beyond the DAC's range (threshold bench)
 - What: threshold bench, tt, 6 mismatch samples: channel-minus-replica offsets of -2.4, -22.1,
-  -9.0, -6.8, -1.7, +20.7 mV (sigma ~14 mV) against the budget of 3 mV sigma; the DAC covers only
-  +-12.5 mV, so some samples cannot be calibrated.
-- Cause: the level shift is 70 uA x 3.9 kOhm = 0.27 V, and the bias block's mirror chain from IREF
-  to the vbls line has 2.4% sigma of random error (bias alone, 24 samples: vbls 2.4%, vbp 2.7%,
-  vbsf 4.3%, LSB 7%), so each channel's shift differs from the replica's by several mV.
-- Fix: not yet. A reworked bias (vbls defined by IREF's own composite diode in a loop, no mirror
-  stage) read vbls 0.18%, vbp 1.2%, vbsf 2.7%, LSB 3.2% on the same bench, but its lines did not
-  start up within 100 ns, so it is not installed. The row stays on the pending list.
+  -9.0, -6.8, -1.7, +20.7 mV (sigma ~14 mV) against the budget of 2.7 mV sigma; the DAC covers
+  only +-12.5 mV, so some samples could not be calibrated (first cut).
+- Cause: the level shift is a current times a resistor, and the bias block's mirror chain from
+  IREF to the vbls line had 2.4% sigma of random error (bias alone, 24 samples: vbls 2.4%, vbp
+  2.7%, vbsf 4.3%, LSB 7%), so each channel's shift differed from the replica's by several mV;
+  S1's and the follower's VGS added the kit's per-instance length draw (entry 11).
+- Fix: the shift source copies the IREF device itself (the same 10u/4u unit, no mirror stage
+  between), the IREF device's gate driven by a PMOS follower so that the line still starts
+  within the reset; S1 as eight devices and the follower as four. Raw offset 1.87 mV sigma at
+  AOUT with every block sampled (offset bench, tt, 24 samples), 0.59 mV from the bias alone;
+  the dispersion row is met (README, results).
 
 ## 10. Ladder switches too resistive
 - What: the third stage's ladder switches (40 um PMOS) measured 12.5% of a unit's resistance at tt
   and 16% at ss_1p08_85 at code 7 (scratch on-resistance bench), against the 10% budget.
 - Cause: a 410 ohm unit needs a switch of ~40 ohm; 40 um at minimum length gives 50-65 ohm.
 - Fix: 80 um switches: 8.0% at ss_1p08_85, 4.7% at ff_1p32_m20.
+
+## 11. S1's threshold spread from the kit's length draw (offset bench)
+- What: the core alone, sampled, gave a VGS1 spread of 2.2 mV with S1 as one device of
+  w=160u l=0.13u (scratch runs of the offset bench, tt, 24 samples).
+- Cause: the kit draws a length error once per instance (about 2 nm), not per finger, and at
+  l=0.13u the threshold is steep in L, so one instance carries the whole error.
+- Fix: S1 as eight separate devices of four fingers at l=0.15u: 0.94 mV (same bench). The
+  follower in the shifter is four instances for the same reason.
+
+## 12. The 5 pF reset released with the baseline outside the DAC's range (wake bench)
+- What: at ss_1p08_m20 with 5 pF, code 7, the trip point that the calibration left lay 0.39 mV
+  from balance (first cut's CI run; 0.3 mV bound then): the reset ended while the baseline was
+  still beyond code 0, and the searches settled on a baseline still moving.
+- Cause: the reset ended after four HIT = 0 decisions at code 0, which only says that the
+  baseline is below one end of the range, not inside it.
+- Fix: in RESET the DAC alternates codes 0 and 63; the reset ends after four decisions in a row
+  that find the baseline inside the range (HIT = 0 at code 0, HIT = 1 at code 63). Wake bench,
+  ss_1p08_m20, 5 pF: drift 0.019 mV after the vote, READY at 1.83 us (scratch run).
+
+## 13. The wake bound was finer than a noise-free vote resolves
+- What: with the 0.3 mV bound on the trip point, runs whose baseline had settled still failed.
+- Cause: a transient without noise gives the comparator no dither, so the vote's count is all
+  or nothing at each code and resolves the balance no finer than 1 LSB.
+- Fix: the wake bench bounds the baseline's movement directly (0.1 mV between the vote and the
+  pulses) and the trip point at 1 LSB of the window's top (0.45 mV) plus that movement; the
+  calibration's accuracy with noise is the threshold bench's figure.
+
+## 14. Kit-cell drivers on an ideal supply stalled the solver (threshold bench)
+- What: with the SAR's outputs driven through the kit's standard cells on an ideal source, the
+  threshold transient stopped at 20 ns with "timestep too small" (tt, 2-sample scratch run).
+- Cause: the cells' supply node had no impedance, so each edge's crowbar current was a step
+  the solver could not follow.
+- Fix: the drivers' supply through 1 ohm and 10 pF (`benches/drivers.inc`).
+
+## 15. The extracted core made the channel's benches too slow for CI
+- What: with signoff's own extraction of the core (one instance a finger: 282 MOS, 320
+  instances in all) the power bench took 761 s at tt against 284 s on the schematic, and one
+  threshold sample 673 s (`signoff sim` runs at tt); the CI run would have taken about 40
+  minutes against its 30.
+- Cause: each finger is a PSP instance of its own, evaluated at every time step.
+- Fix: `layout/extract.tcl` extracts the same GDS with Magic and merges parallel fingers (M=n,
+  71 instances); signoff takes it as the core's `extracted` netlist and matches it against the
+  schematic. The power bench then took 287 s at tt with the same figures (4.2416 against
+  4.2415 mW). Merged fingers draw one mismatch a group, so the mismatch benches (threshold,
+  offset) simulate the core's schematic, whose eight S1 devices each draw their own; stability
+  does too, since it breaks the loop inside the core.
+
+## 16. One vote round left the trip point up to 0.6 mV off (threshold bench)
+- What: in the first cut's CI run two of 16 in-range samples ended 0.47 and 0.58 mV from balance.
+- Cause: one round of 32 decisions about the search's code spans about two Rf*Cf, so the slow
+  part of Rf's noise moved the count, and the round's window could sit off-centre.
+- Fix: a second round of 32 decisions centred on the first round's estimate, the final code the
+  mean of the two (`rtl/cal_sar.sv`).
