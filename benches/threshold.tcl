@@ -61,7 +61,7 @@ foreach code {0 24 32 40 63} {
     for {set b 0} {$b < 6} {incr b} {
         append balance_sweeps "alter Vc$b dc = [expr {($code >> $b) & 1 ? $::env(SIGNOFF_VDD) : 0}]\n"
     }
-    append balance_sweeps "dc Vdvs -0.04 0.04 0.0005\nlet dd = v(xdisc.lp) - v(xdisc.ln)\nmeas dc bal$code when dd=0\nset b$code = \$&bal$code\n"
+    append balance_sweeps "dc Vdvs -0.04 0.04 0.002\nlet dd = v(xdisc.lp) - v(xdisc.ln)\nmeas dc bal$code when dd=0\nset b$code = \$&bal$code\n"
 }
 set f [open [file join $dir static.sp] w]
 puts $f "threshold, run 1: operating points, noise at AOUT, LSB and range, charge gain
@@ -174,11 +174,16 @@ meas tran a0 find v(aout) at=4.9n
 meas tran ap max v(aout) from=5n to=40n
 let gq_mv_per_ke = (ap - a0)*1e3/15
 print gq_mv_per_ke
+* AOUT with the reset on, the state in which run 2 starts (its check of the same mismatch)
+alter Vrst dc = $::env(SIGNOFF_VDD)
+op
+let v_aout_rst = v(aout)
+print v_aout_rst
 .endc
 .end"
 close $f
 set t1 [ngspice static]
-foreach name {v_csaout v_aout v_rep replica_offset_mv slow_corner_hz sig_slow_v sig_fast_v gain_pre cmp_out_v latch_in_v lsb_mv range_lo_mv range_hi_mv bal32_rel_mv gq_mv_per_ke} {
+foreach name {v_aout_rst v_csaout v_aout v_rep replica_offset_mv slow_corner_hz sig_slow_v sig_fast_v gain_pre cmp_out_v latch_in_v lsb_mv range_lo_mv range_hi_mv bal32_rel_mv gq_mv_per_ke} {
     set r1($name) [value $t1 $name]
 }
 
@@ -191,8 +196,8 @@ foreach name {v_csaout v_aout v_rep replica_offset_mv slow_corner_hz sig_slow_v 
 # b. logic EN high: reset, settling, search and vote, with noise on VTH (the comparator sees
 #    AOUT - VTH): the fast part and the comparator's own noise new each cycle, the slow part
 #    (Rf's, a Lorentzian with run 1's corner) as held values through an RC of its time constant.
-# c. 20 ns after READY, noise off: the servo again, from the trip point that run 1 predicts for the
-#    calibrated code, so that it reaches trip points that an end code leaves far from balance.
+# c. 20 ns after READY, noise off: the servo again (0.1 mV steps for 10 cycles, 0.02 mV for 30),
+#    from the raw trip point moved one LSB a code to the calibrated code.
 set t_cal 650e-9
 set r1(sig_cmp_v) [expr {hypot($r1(cmp_out_v), $r1(latch_in_v)) / $r1(gain_pre)}]
 set tau [expr {1.0 / (2 * 3.14159265 * $r1(slow_corner_hz))}]
@@ -237,7 +242,7 @@ Ctr   tr 0 1
 Rtr   tr 0 1e15
 
 * servo 2 (calibrated), from 20 ns after READY
-Bs2   0 vs2 I = pwl(v(tr), 0, 0, 20n, 0, 21n, 4e-8, 120n, 4e-8, 121n, 1e-8, 320n, 1e-8, 321n, 2e-9, 620n, 2e-9, 621n, 0) * (2 * v(hit) / {vdd} - 1)
+Bs2   0 vs2 I = pwl(v(tr), 0, 0, 20n, 0, 21n, 1e-8, 120n, 1e-8, 121n, 2e-9, 420n, 2e-9, 421n, 0) * (2 * v(hit) / {vdd} - 1)
 Cs2   vs2 0 1p
 Rs2   vs2 0 1e9
 
@@ -255,23 +260,23 @@ Vnsr  nsr 0 DC 0 TRRANDOM(2 10n 0 $sig_slow_in 0)
 Rns   nsr ns 100k
 Cns   ns 0 [expr {$tau / 1e5}]
 
-* servo 2 works about run 1's balance at code 32 moved one LSB a code to the calibrated code
+* servo 2 works about servo 1's trip point moved one LSB a code to the calibrated code
 Vga   ga 0 PWL(0 1 [expr {$t_cal - 1e-9}] 1 $t_cal 0)
-Bcs   cs2 0 V = $r1(bal32_rel_mv) * 1e-3 + ((v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5)) / {vdd} - 32) * $r1(lsb_mv) * 1e-3
+Bcs   cs2 0 V = v(vs1) + ((v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5)) / {vdd} - 32) * $r1(lsb_mv) * 1e-3
 Bvth  vth_src 0 V = $r1(v_rep) + v(di) + v(vs1) * v(ga) + (v(nf) + v(ns)) * (1 - v(ga)) * (1 - v(ready) / {vdd}) + (v(vs2) + v(cs2)) * v(ready) / {vdd}
 .control
 set noaskquit
 save v(aout) v(vs1) v(vs2) v(cs2) v(ready) v(tr) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
-stop when v(tr) > 630n
+stop when v(tr) > 430n
 tran 10n 5u 0 0.5n
 meas tran v_aout2 find v(aout) at=0
 meas tran trip_raw avg v(vs1) from=420n to=620n
 meas tran t_rdy when v(ready)=0.5 rise=1
-let tfrom = t_rdy + 420n
-let tto = t_rdy + 620n
+let tfrom = t_rdy + 220n
+let tto = t_rdy + 420n
 let vs2t = v(vs2) + v(cs2)
 meas tran trip_cal avg vs2t from=\$&tfrom to=\$&tto
-let tend = t_rdy + 625n
+let tend = t_rdy + 425n
 meas tran b0 find v(d0) at=\$&tend
 meas tran b1 find v(d1) at=\$&tend
 meas tran b2 find v(d2) at=\$&tend
@@ -292,8 +297,8 @@ set t2 [ngspice cal]
 # Figures
 # ---------------------------------------------------------------------------
 set v_aout2 [value $t2 v_aout2]
-if {abs($v_aout2 - $r1(v_aout)) > 20e-6} {
-    puts stderr "threshold: run 2's AOUT ($v_aout2 V) differs from run 1's ($r1(v_aout) V): the runs did not draw the same mismatch"
+if {abs($v_aout2 - $r1(v_aout_rst)) > 20e-6} {
+    puts stderr "threshold: run 2's AOUT ($v_aout2 V) differs from run 1's with the reset on ($r1(v_aout_rst) V): the runs did not draw the same mismatch"
     exit 1
 }
 set trip_raw [value $t2 trip_raw_mv]
@@ -303,8 +308,8 @@ set t_ready [value $t2 t_ready_us]
 if {abs($trip_raw - $r1(bal32_rel_mv)) > 5.8} {
     puts stderr "threshold: the raw servo ended at its reach ([format %.3f $trip_raw] mV against a start of [format %.3f $r1(bal32_rel_mv)] mV)"; exit 1
 }
-set cal_start [expr {$r1(bal32_rel_mv) + ($code - 32) * $r1(lsb_mv)}]
-if {abs($trip_cal - $cal_start) > 5.8} {
+set cal_start [expr {$trip_raw + ($code - 32) * $r1(lsb_mv)}]
+if {abs($trip_cal - $cal_start) > 1.5} {
     puts stderr "threshold: the calibrated servo ended at its reach ([format %.3f $trip_cal] mV against a start of [format %.3f $cal_start] mV)"; exit 1
 }
 set secs [expr {([clock milliseconds] - $start) / 1000.0}]

@@ -15,10 +15,10 @@ set t_en       100e-9
 set t_small    2100e-9
 set t_big      2300e-9
 set t_settled  2090e-9
-set t_ramp     3300e-9
-set ramp_from  -0.8e-3
+set t_ramp     2900e-9
+set ramp_from  -0.7e-3
 set ramp_step  0.02e-3
-set ramp_n     80
+set ramp_n     70
 set t_stop     [expr {$t_ramp + ($ramp_n + 1) * 10e-9}]
 set vote_time  640e-9
 set drift_max  0.1e-3

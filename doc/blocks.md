@@ -44,7 +44,11 @@ at ss_1p08_85.
 
 The core's own configuration, `signoff/core.toml`, judges the drawn core alone: its rise at
 CSAOUT (core_rise bench, 1 pF, code 0, extracted), the kit's DRC deck, netgen LVS and the area.
-Its figures are those of the CI run that the README's results table names.
+Its figures are those of the CI run that the README's results table names; that configuration
+simulates signoff's own extraction, one instance a finger. The channel's benches simulate
+`layout/extract.tcl`'s extraction of the same GDS with parallel fingers merged, which carries one
+finger's diffusion areas for the group and so reads the rise about 7 % slower (doc/failures.md,
+entry 15).
 
 The core alone contributes 0.84 mV sigma of raw offset at AOUT (offset bench, `--at sampled=2`,
 tt, 24 samples); section 7 gives every block.

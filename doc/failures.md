@@ -135,13 +135,17 @@ the block under `signoff sim` at the corner given, or the project's benches).
 ## 15. The extracted core made the channel's benches too slow for CI
 - What: with signoff's own extraction of the core (one instance a finger: 282 MOS, 320
   instances in all) the power bench took 761 s at tt against 284 s on the schematic, and one
-  threshold sample 673 s (`signoff sim` runs at tt); the CI run would have taken about 40
-  minutes against its 30.
+  threshold sample 673 s (`signoff sim` runs at tt); summed over the benches, the CI run came
+  to about 40 minutes of 8 cores against its 30 (an estimate from those runs).
 - Cause: each finger is a PSP instance of its own, evaluated at every time step.
 - Fix: `layout/extract.tcl` extracts the same GDS with Magic and merges parallel fingers (M=n,
   71 instances); signoff takes it as the core's `extracted` netlist and matches it against the
-  schematic. The power bench then took 287 s at tt with the same figures (4.2416 against
-  4.2415 mW). Merged fingers draw one mismatch a group, so the mismatch benches (threshold,
+  schematic. The power bench then took 287 s at tt, and gave 4.2416 mW (4.2415 on the
+  schematic). Merged fingers take one finger's diffusion areas (S1: 1.7 um2 of drain for all
+  32, where about half the fingers have 0.95), so the netlist overstates x1's capacitance: the
+  core's CSAOUT rise at the crossings read 2.14-2.51 ns against 1.99-2.33 ns with one instance
+  a finger (core_rise on benches/crossings.toml, after and before the change), on the safe
+  side. Merged fingers also draw one mismatch a group, so the mismatch benches (threshold,
   offset) simulate the core's schematic, whose eight S1 devices each draw their own; stability
   does too, since it breaks the loop inside the core.
 
