@@ -75,13 +75,14 @@ locked rows of the specification that the run judges.
      - serious
      - each sample starts awake; one calibration transient a sample; servo trip points
      - the threshold bench prints its run time a sample; missed, see ``signoff/pending``
-       (the core and the kit-cell drivers in the transient)
+       (threshold_run_time: the logic's whole wake-up runs between the two servos)
    * - R11
      - Shifter noise
      - minor
      - none met: the shift source copies the IREF device with no mirror stage, for matching,
        and no line filter, for the start-up, so its noise reaches the shift node
-     - noise bench's contributions (``make enc``); budget missed, ENC row met
+     - noise bench (total only, ``make enc``); budget taken as missed (``signoff/pending``,
+       shifter_noise), ENC row met
    * - R12
      - Fixed settle count holds tt to the slowest corner
      - minor

@@ -66,9 +66,9 @@ The shifter_dc bench sets CSAOUT with a mismatch-free bias and core and reads th
 | Cb/(Cb + C_ls) against DC gain | 0.989 | 1.028 | 1.013 | 0.981 | 0.977 | within 3 % of 1 |
 | high-frequency gain, shift node | 0.970 | 0.972 | 0.972 | 0.967 | 0.967 | |
 
-The budget of 50 e- of ENC for the shifter [R11] is missed: its source copies the IREF device
-with no mirror stage and no line filter, for matching and start-up, and its noise reaches the
-shifted node (the noise bench's contributions; the ENC row itself is met).
+The budget of 50 e- of ENC for the shifter [R11] is taken as missed: its source copies the IREF
+device with no mirror stage and no line filter, for matching and start-up, so its noise reaches
+the shifted node. The noise bench gives the total only (293 e- at tt), and the ENC row is met.
 
 ## 5. Bias
 
@@ -101,10 +101,10 @@ The disc_dc bench drives AOUT = VTH = 0.30 V and reads the preamplifier and the 
 | LSB at AOUT (mV) | 0.402 | 0.438 | 0.442 | 0.357 | 0.375 | 0.35-0.45 |
 | range below code 32 (mV) | 12.88 | 14.06 | 14.17 | 11.43 | 12.01 | >= 12.5 |
 | range above code 32 (mV) | 12.48 | 13.64 | 13.75 | 11.07 | 11.63 | >= 12.5 |
-| code 32 balance (uV) | -0.72 | -1.47 | -1.54 | -0.51 | -0.39 | |
+| code 32 balance (uV) | -0.71 | -1.45 | -1.52 | -0.50 | -0.38 | |
 
 The range misses its 12.5 mV budget at the fast corners and by 0.02 mV at tt: the LSB window
-was kept, and 31 LSB at the smallest LSB (11.1 mV) still covers 4 sigma of the raw offset at tt
+was kept, and 31 LSB at the smallest LSB (11.1 mV) still cover 4 sigma of the raw offset at tt
 (section 7).
 
 The disc_noise bench estimates the comparator's own noise referred to AOUT from `.noise` (the
@@ -120,9 +120,13 @@ The threshold bench adds this noise at tt to the channel's own in its calibratio
 
 At tt, the disc_timing bench (kit-cell drivers on CLK and PWR, VTH through 1 kOhm) gives a HIT
 delay after CLK of 0.61 ns rising and 0.59 ns falling, no pattern error over nine decisions,
-93.9 uA from the supply awake with CLK running, 6.7 nA asleep, and a kickback of 2.0 mV
+93.9 uA from the supply awake with CLK running, 7.1 nA asleep, and a kickback of 2.0 mV
 peak-to-peak on VTH that settles to 17 uV before the next edge. The disc_memory bench ramps VTH
 slowly through the trip point: HIT switches once (no decision memory).
+
+The disc_offset bench (tt, 24 samples) servoes VTH to the clocked trip point of a sampled disc and
+DAC against a mismatch-free copy: 1.66 mV sigma at AOUT, against the budget of 2 mV for the
+latch's offset; it is in the raw offset that the calibration removes.
 
 ## 7. Raw offset by block
 
@@ -139,7 +143,9 @@ trip point of the channel against a mismatch-free replica (tt, 24 samples each):
 | all (sampled=31) | 1.87 |
 
 The budget is 2.7 mV sigma for all blocks together, so that 4 sigma fits the DAC's smallest
-range (31 LSB of 0.357 mV at ff_1p32_m20, 11.1 mV); the channel reads 1.87 mV. The core is its
+range (31 LSB of 0.357 mV at ff_1p32_m20, 11.1 mV); the channel reads 1.87 mV here, a static
+balance of the preamplifier. The threshold bench's clocked raw trip point, which adds the latch's
+own offset, gives 2.64 mV sigma (CI run of commit c3bd753, 24 samples), within the budget. The core is its
 schematic with estimated wire loads here, as in the threshold bench, so that S1 draws one
 mismatch for each of its eight devices. The same runs print the offset that a sampled replica
 would add: 1.53 mV sigma (sampled=31), for the datasheet's VTH setting.

@@ -6,7 +6,10 @@ The specification's rows hold from 1.08 to 1.32 V and from -20 to 85 C; its five
 slow transistors with the low supply and slow passives, fast with the high supply and fast
 passives. The four crossings below break those pairings. Each block's shortest bench ran once at
 each of them, by `make crossings` (`benches/crossings.toml`, 2026-12-23, the committed sources;
-the core is its extraction, dcwindow its schematic).
+the core is its merged extraction, dcwindow its schematic). The wake runs were made before the
+wake bench's final ramp (they started it at 3.3 us from -0.8 mV, now 2.9 us from -0.7 mV); the
+ramp reads the trip point that the calibration left, which enters t_ready only through its
+0.55 mV bound (met by 0.2 mV or more at every crossing).
 
 | crossing | process | supply | temperature | passives |
 |---|---|---|---|---|

@@ -28,6 +28,8 @@ the block under `signoff sim` at the corner given, or the project's benches).
 - Fix: 70 uA through 3.9 kOhm with Cb = 5 pF (20 ns, settled inside the reset), the bias diode made
   14 units so that the copy is 1:1, and the source 70 um / 4 um long (a 280 um / 1 um source gave
   induced-gate noise). ENC 203 e- at tt (scratch noise bench).
+  Since reworked for matching (entry 9): 50 uA, copied from the IREF device with no mirror
+  stage, through 5.6 kOhm, with Cb = 7.4 pF.
 
 ## 4. The load-line filter's own tail spoilt the calibration (wake bench)
 - What: with the filter of entry 1 (200 kOhm, bypassed while RST is high), AOUT dipped by 4 mV when
@@ -39,8 +41,8 @@ the block under `signoff sim` at the corner given, or the project's benches).
   the filter held a wrong value and released it slowly. Any slow drift of S1's current moves IN's
   level, and Cd's charging current through Rf multiplies it at CSAOUT by Rf*Cd/tau (x25 at 5 pF).
 - Fix: a 20 kOhm filter (tau ~100 ns; noise bench at tt: 325 e- against 365 e- with 10 kOhm;
-  295 e- at tt in the CI run with the final blocks), and a
-  minimum reset of 450 ns (RST_MIN 45) so that the line has settled when the filter engages.
+  293 e- at tt in the CI run of commit c3bd753, with the final blocks), and a minimum reset of
+  450 ns (RST_MIN 45) so that the line has settled when the filter engages.
 
 ## 5. The reset switch was off at mid-rail at the slow, cold corner
 - What: wake bench at ss_1p08_m20: the reset held IN for the whole RST_MAX (1 us) and IN charged
@@ -115,7 +117,8 @@ the block under `signoff sim` at the corner given, or the project's benches).
   baseline is below one end of the range, not inside it.
 - Fix: in RESET the DAC alternates codes 0 and 63; the reset ends after four decisions in a row
   that find the baseline inside the range (HIT = 0 at code 0, HIT = 1 at code 63). Wake bench,
-  ss_1p08_m20, 5 pF: drift 0.019 mV after the vote, READY at 1.83 us (scratch run).
+  ss_1p08_m20, 5 pF: reset released 0.65 us after EN, drift 0.016 mV after the vote, t_ready
+  1.85 us (CI run of commit c3bd753).
 
 ## 13. The wake bound was finer than a noise-free vote resolves
 - What: with the 0.3 mV bound on the trip point, runs whose baseline had settled still failed.
