@@ -7,15 +7,21 @@ RG ?= 0
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl wake enc test core-layout core-png crossings model-check clean
+.PHONY: all rtl wake enc enc-map plots test core-layout core-png crossings model-check dispersion-model unit clean
 
 all: rtl
 
-# The calibration logic, compiled for ngspice's d_cosim (Icarus).
+# The calibration logic, compiled for ngspice's d_cosim (Icarus), with the kit's Verilog of its
+# clock-gate cell. -gno-specify: the kit's timing blocks carry edge paths that Icarus declines;
+# its messages on the kit's file are kept in build/rtl/iverilog.log, the others are shown.
+STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+RTL := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 rtl: build/rtl/cal_sar.vvp
-build/rtl/cal_sar.vvp: rtl/cal_sar.sv
+build/rtl/cal_sar.vvp: $(RTL)
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -gno-specify -Wall -s cal_sar_cosim -o $@ $(RTL) $(STDCELL_V)/sg13g2_stdcell.v \
+	  $(STDCELL_V)/sg13g2_udp.v > build/rtl/iverilog.log 2>&1 || { cat build/rtl/iverilog.log; exit 1; }
+	@grep -v "^$(STDCELL_V)/" build/rtl/iverilog.log || true
 
 # Power-up, baseline settling, calibration search, then a 15k-electron pulse, at one corner.
 wake:
@@ -28,9 +34,25 @@ enc:
 	@tclsh scripts/check_args.tcl cd "$(CD)" rg "$(RG)"
 	tclsh scripts/enc.tcl "$(CD)" "$(RG)"
 
+# ENC at tt against Cd (1-5 pF, 0.5 pF steps) and Rg code (0-7), one .noise run a point, three at
+# a time: build/enc_map/enc_map.csv and the generated doc/enc_map.md. Exits 1 if a point failed.
+enc-map: build/layout/core.gds
+	tclsh scripts/enc_map.tcl
+
+# The datasheet's plots, doc/plots/*.png and doc/plots.md: rise and wake from runs of their own
+# at tt (build/plots), the ENC map from build/enc_map/enc_map.csv (make enc-map first).
+plots: rtl build/layout/core.gds
+	tclsh scripts/plot.tcl
+
 # Everything from source, then `signoff run` whole on each configuration in signoff/.
 test:
 	tclsh scripts/test.tcl
+
+# The logic through the stock OpenROAD flow into a fresh build/flow: slack at slow and fast,
+# violations, areas and leakage (the bench `flow`; about 4 minutes on one core).
+.PHONY: flow
+flow:
+	tclsh flow/flow.tcl
 
 # The core's layout from layout/core.tcl, into a fresh build/layout (core.gds and the .mag cells),
 # and its simulation netlist from layout/extract.tcl (core_sim.spice).
@@ -62,8 +84,23 @@ crossings: rtl build/layout/core.gds
 build/layout/core.gds:
 	$(MAKE) --no-print-directory core-layout
 
-model-check:
-	@echo "model-check: not built yet: the SystemVerilog model comes in a later issue (signoff/pending: nuthatch:model)"; exit 1
+# The real-number model's parameters from transistor runs at tt, then its rise against theirs.
+model-check: build/layout/core.gds
+	tclsh scripts/model_check.tcl
+
+# The threshold dispersion of 1000 model channels, their raw offsets drawn from the threshold
+# bench's 24 transistor samples at tt (those of the sign-off run in RUN, or a run now),
+# beside those samples' own figures (doc/dispersion_model.md).
+RUN ?= build/signoff/nuthatch
+dispersion-model: build/layout/core.gds
+	tclsh scripts/dispersion_model.tcl $(RUN)
+
+# Known answers for the project's own measurement code (tcltest).
+unit:
+	@mkdir -p build; rc=0; for t in tests/*.test; do log=build/$$(basename $$t).log; \
+	  tclsh $$t > $$log 2>&1 || rc=1; \
+	  grep -E "^$$(basename $$t):.Total" $$log || { echo "$$t: no summary (see $$log)"; rc=1; }; \
+	  grep -qE "^$$(basename $$t):.Total.*Failed.0$$" $$log || rc=1; done; exit $$rc
 
 clean:
 	rm -rf build

@@ -38,15 +38,26 @@ Esi si 0 sd 0 1
 Gsi 0 so si 0 50u
 Gso so 0 so 0 50u
 Cso so 0 1p
+* the same shaper on CSAOUT: the difference of the two ENCs is the shifter's and follower's share
+Eb2 sb2 0 x1.csaout 0 1
+Csd2 sb2 sd2 1p
+Gsd2 sd2 0 sd2 0 50u
+Esi2 si2 0 sd2 0 1
+Gsi2 0 so2 si2 0 50u
+Gso2 so2 0 so2 0 50u
+Cso2 so2 0 1p
 .control
 op
 let cd_pf = v(cdp)
 let rg_code = v(codep)
-save v(so)
+save v(so) v(so2)
 tran 20p 200n
 meas tran so0 find v(so) at=19.9n
 meas tran sopk max v(so) from=20n to=200n
 let gain_v_per_e = (sopk - so0)/15000
+meas tran sc0 find v(so2) at=19.9n
+meas tran scpk max v(so2) from=20n to=200n
+let gain_csaout_v_per_e = (scpk - sc0)/15000
 save all
 noise v(so) Iin dec 20 1e3 3e9 1
 setplot noise2
@@ -59,5 +70,10 @@ if (abs(op1.cd_pf - 1) < 1e-6) & (op1.rg_code = 0)
   let enc_1p_e = enc_e
   print enc_1p_e
 end
+noise v(so2) Iin dec 20 1e3 3e9 1
+setplot noise4
+let enc_csaout_e = onoise_total/tran1.gain_csaout_v_per_e
+let shifter_enc_e = sqrt(noise2.enc_e^2 - enc_csaout_e^2)
+print enc_csaout_e shifter_enc_e
 .endc
 .end

@@ -2,7 +2,7 @@ power: active power at typical and power-down supply current (figures power.acti
 * ---------------------------------------------------------------------------
 * power.sp  Sleep current and active power of the channel
 * ---------------------------------------------------------------------------
-* The logic's own clock power is not in ngspice; the datasheet adds the flow's figure.
+* The logic's registers are not in ngspice (their clock power and leakage are in the datasheet).
 .include $ROOT/blocks/core.spice
 .include $ROOT/blocks/channel.spice
 .include $ROOT/benches/logic.inc
@@ -20,6 +20,10 @@ Vr2 rg2_src 0 0
 Cd in 0 1p
 X1 in aout hit vth clk pwr rst rg0 rg1 rg2 iref d0 d1 d2 d3 d4 d5 vdd 0 channel
 Cmon aout 0 0.5p
+* the logic's clock gate on the channel's supply, raw EN as its enable; its gated clock drives
+* the logic's clock tree, here its load: about 80 flops at 2.8 fF a clock pin, and the wiring
+Xcg gclk clk en vdd 0 sg13g2_lgcp_1
+Cgclk gclk 0 0.3p
 * replica front: own supply and IREF, always on (R9)
 Vddr vddr 0 {vdd}
 Irefr irefr 0 10u
@@ -35,7 +39,7 @@ Bvth vth_src 0 V = v(vlp) + 1.6m * v(ready) / {vdd}
 .control
 set noaskquit
 save i(Vdd) v(ready) v(vdd)
-tran 10n 2.2u 0 0.5n
+tran 10n 1.95u 0 0.5n
 meas tran isleep avg i(Vdd) from=50n to=250n
 let sleep_ua = -isleep*1e6
 meas tran tready when v(ready)=0.6 rise=1

@@ -30,7 +30,7 @@ X1 in aout hit vth clk pwr rst rg0 rg1 rg2 iref d0 d1 d2 d3 d4 d5 vdd 0 channel
 Cmon aout 0 0.5p
 .control
 save v(aout) v(x1.csaout)
-tran 10p 100n
+tran 10p 100n 0 50p
 meas tran a0_1 find v(aout) at=19.9n
 meas tran ap_1 max v(aout) from=20n to=100n
 let l_t10_1 = a0_1 + 0.1*(ap_1 - a0_1)
@@ -48,13 +48,17 @@ let tr_csaout_1p_ns = (u90_1 - u10_1)*1e9
 let gq_1p_mv_per_ke = (ap_1 - a0_1)*1e3/15
 let baseline_aout_v = a0_1
 print tr_1p_ns tr_csaout_1p_ns gq_1p_mv_per_ke baseline_aout_v
+* AOUT waveform for the plots (scripts/plot.tcl), in the run folder
+set wr_singlescale
+set wr_vecnames
+wrdata rise_1p.dat v(aout)
 alterparam cd = 5p
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam b2 = 1
 reset
 save v(aout) v(x1.csaout)
-tran 10p 150n
+tran 10p 150n 0 50p
 meas tran a0_5 find v(aout) at=19.9n
 meas tran ap_5 max v(aout) from=20n to=150n
 let l_t10_5 = a0_5 + 0.1*(ap_5 - a0_5)
@@ -71,5 +75,6 @@ let tr_5p_ns = (t90_5 - t10_5)*1e9
 let tr_csaout_5p_ns = (u90_5 - u10_5)*1e9
 let gq_5p_mv_per_ke = (ap_5 - a0_5)*1e3/15
 print tr_5p_ns tr_csaout_5p_ns gq_5p_mv_per_ke
+wrdata rise_5p.dat v(aout)
 .endc
 .end

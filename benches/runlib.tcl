@@ -100,6 +100,39 @@ proc latch_pair {netlist} {
     return [join $lines \n]
 }
 
+# The comparator alone, without loading the channel: inputs held at AOUT's level, CLK low, code
+# 32, and its latch's input pair at the start of an evaluation, gates at the preamplifier's
+# output. comparator_noise gives the .control lines of its noise: the preamplifier's output noise
+# over its DC gain, and the pair's input noise up to 1/(2 Tint), Tint = 0.1 ns (an estimate from
+# .noise, since ngspice has no periodic noise analysis).
+proc comparator_alone {pair level vbpre vbdac {disc disc} {dac dac}} {
+    return "Xdn   an vn 0 vdd opn onn hitn $vbpre vdd 0 $disc
+Xdan  0 0 0 0 0 vdd opn onn $vbdac vdd 0 $dac
+Van   an 0 DC $level AC 1
+Vvn   vn 0 DC $level
+Egp   glp0 0 xdn.lp 0 1
+Egn   gln 0 xdn.ln 0 1
+Vgp   glp glp0 DC 0 AC 1
+Vpd1  ld1 ldc 0
+Vpd2  ld2 ldc 0
+Vpdc  ldc 0 0.2
+Hpd1  o1 0 Vpd1 1k
+Hpd2  o2 0 Vpd2 1k
+$pair"
+}
+
+proc comparator_noise {} {
+    return "ac dec 1 1e3 1e4
+let gain_pre = abs(v(xdn.ln) - v(xdn.lp))\[0\]
+print gain_pre
+noise v(xdn.ln, xdn.lp) Van dec 20 1e5 1e10
+let cmp_out_v = onoise_total
+print cmp_out_v
+noise v(o1, o2) Vgp dec 20 1e3 5e9
+let latch_in_v = inoise_total
+print latch_in_v"
+}
+
 # The core's schematic under other names (core_sch, csa_sch, stage3_sch), with estimated wire
 # loads, for benches that want it beside, or instead of, the drawn core's extraction.
 proc core_schematic {root} {

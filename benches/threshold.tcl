@@ -61,7 +61,7 @@ foreach code {0 24 32 40 63} {
     for {set b 0} {$b < 6} {incr b} {
         append balance_sweeps "alter Vc$b dc = [expr {($code >> $b) & 1 ? $::env(SIGNOFF_VDD) : 0}]\n"
     }
-    append balance_sweeps "dc Vdvs -0.04 0.04 0.002\nlet dd = v(xdisc.lp) - v(xdisc.ln)\nmeas dc bal$code when dd=0\nset b$code = \$&bal$code\n"
+    append balance_sweeps "dc Vdvs -0.04 0.04 0.004\nlet dd = v(xdisc.lp) - v(xdisc.ln)\nmeas dc bal$code when dd=0\nset b$code = \$&bal$code\n"
 }
 set f [open [file join $dir static.sp] w]
 puts $f "threshold, run 1: operating points, noise at AOUT, LSB and range, charge gain
@@ -82,22 +82,9 @@ Xsc   ins csaouts 0 0 0 vbps 0 slps vdds 0 core_sch
 Xss   csaouts aouts vblss vbsfs vdds 0 shifter
 Cds   ins 0 1p
 
-* comparator alone, without mismatch, for its own noise: inputs at AOUT's level, held
-Xdn   an vn 0 vdd opn onn hitn vbpre vdd 0 disc_nm
-Xdan  0 0 0 0 0 vdd opn onn vbdac vdd 0 dac_nm
-Van   an 0 DC {aout_level} AC 1
-Vvn   vn 0 DC {aout_level}
+* comparator alone, without mismatch, for its own noise
+[comparator_alone $pair {{aout_level}} vbpre vbdac disc_nm dac_nm]
 .param aout_level = 0.3
-* its latch's input pair at the start of an evaluation, gates at the preamplifier's output
-Egp   glp0 0 xdn.lp 0 1
-Egn   gln 0 xdn.ln 0 1
-Vgp   glp glp0 DC 0 AC 1
-Vd1   ld1 ldc 0
-Vd2   ld2 ldc 0
-Vdc   ldc 0 0.2
-Hd1   o1 0 Vd1 1k
-Hd2   o2 0 Vd2 1k
-$pair
 
 .include $root/benches/drivers.inc
 Vclk  clk_src 0 0
@@ -141,18 +128,8 @@ print slow_corner_hz
 noise v(aout) Iin dec 20 5e6 3e9
 let sig_fast_v = onoise_total
 print sig_fast_v
-* the comparator alone, an estimate from .noise (no periodic noise analysis in ngspice): the
-* preamplifier's output noise over its band and the latch pair's input noise, over the gain
-ac dec 1 1e3 1e4
-let gain_pre = abs(v(xdn.ln) - v(xdn.lp))\[0\]
-print gain_pre
-noise v(xdn.ln, xdn.lp) Van dec 20 1e5 1e10
-let cmp_out_v = onoise_total
-print cmp_out_v
-* the latch pair's input noise up to 1/(2 Tint), Tint = 0.1 ns
-noise v(o1, o2) Vgp dec 20 1e3 5e9
-let latch_in_v = inoise_total
-print latch_in_v
+* the comparator alone
+[comparator_noise]
 setplot op1
 * balance points: VTH swept about the replica's level at each code, balance where the
 * preamplifier's drains are equal
@@ -169,7 +146,7 @@ alter Vc3 dc = 0
 alter Vc4 dc = 0
 alter Vc5 dc = $::env(SIGNOFF_VDD)
 save v(aout)
-tran 20p 40n 0 20p
+tran 20p 40n 0 100p
 meas tran a0 find v(aout) at=4.9n
 meas tran ap max v(aout) from=5n to=40n
 let gq_mv_per_ke = (ap - a0)*1e3/15
@@ -179,6 +156,7 @@ alter Vrst dc = $::env(SIGNOFF_VDD)
 op
 let v_aout_rst = v(aout)
 print v_aout_rst
+rusage all
 .endc
 .end"
 close $f
@@ -191,14 +169,15 @@ foreach name {v_aout_rst v_csaout v_aout v_rep replica_offset_mv slow_corner_hz 
 # Run 2: raw trip point, calibration with noise, calibrated trip point
 # ---------------------------------------------------------------------------
 # a. logic EN low, DAC at code 32, reset on: a servo on dVth, from run 1's balance, finds the raw
-#    trip point (0.4 mV steps for 10 cycles, 0.1 mV for 20, 0.02 mV for 30; the mean of the last
-#    20 cycles), so it reaches the latch's own offset within 6 mV.
+#    trip point (0.4 mV steps for 10 cycles, 0.1 mV for 10, 0.02 mV for 20; the mean of the last
+#    10 cycles), so it reaches the latch's own offset within 5.4 mV.
 # b. logic EN high: reset, settling, search and vote, with noise on VTH (the comparator sees
 #    AOUT - VTH): the fast part and the comparator's own noise new each cycle, the slow part
 #    (Rf's, a Lorentzian with run 1's corner) as held values through an RC of its time constant.
-# c. 20 ns after READY, noise off: the servo again (0.1 mV steps for 10 cycles, 0.02 mV for 30),
+# c. 20 ns after READY, noise off: the servo again (0.1 mV steps for 10 cycles, 0.02 mV for 20,
+#    the mean of the last 10),
 #    from the raw trip point moved one LSB a code to the calibrated code.
-set t_cal 650e-9
+set t_cal 450e-9
 set r1(sig_cmp_v) [expr {hypot($r1(cmp_out_v), $r1(latch_in_v)) / $r1(gain_pre)}]
 set tau [expr {1.0 / (2 * 3.14159265 * $r1(slow_corner_hz))}]
 set a [expr {exp(-10e-9 / $tau)}]
@@ -230,7 +209,7 @@ Ven   en 0 PWL(0 0 $t_cal 0 [expr {$t_cal + 100e-12}] {vdd})
 Vcal  cal_en 0 {vdd}
 
 * servo 1 (raw): current into 1 pF for 10 ns a step; 1 GOhm holds the start value
-Vg1   g1 0 PWL(0 0 20n 0 21n 4e-8 120n 4e-8 121n 1e-8 320n 1e-8 321n 2e-9 620n 2e-9 621n 0)
+Vg1   g1 0 PWL(0 0 20n 0 21n 4e-8 120n 4e-8 121n 1e-8 220n 1e-8 221n 2e-9 420n 2e-9 421n 0)
 Bs1   0 vs1 I = v(g1) * (2 * v(hit) / {vdd} - 1)
 Cs1   vs1 0 1p
 Rs1   vs1 vs1i 1e9
@@ -242,7 +221,7 @@ Ctr   tr 0 1
 Rtr   tr 0 1e15
 
 * servo 2 (calibrated), from 20 ns after READY
-Bs2   0 vs2 I = pwl(v(tr), 0, 0, 20n, 0, 21n, 1e-8, 120n, 1e-8, 121n, 2e-9, 420n, 2e-9, 421n, 0) * (2 * v(hit) / {vdd} - 1)
+Bs2   0 vs2 I = pwl(v(tr), 0, 0, 20n, 0, 21n, 1e-8, 120n, 1e-8, 121n, 2e-9, 320n, 2e-9, 321n, 0) * (2 * v(hit) / {vdd} - 1)
 Cs2   vs2 0 1p
 Rs2   vs2 0 1e9
 
@@ -267,16 +246,16 @@ Bvth  vth_src 0 V = $r1(v_rep) + v(di) + v(vs1) * v(ga) + (v(nf) + v(ns)) * (1 -
 .control
 set noaskquit
 save v(aout) v(vs1) v(vs2) v(cs2) v(ready) v(tr) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
-stop when v(tr) > 430n
+stop when v(tr) > 330n
 tran 10n 5u 0 0.5n
 meas tran v_aout2 find v(aout) at=0
-meas tran trip_raw avg v(vs1) from=420n to=620n
+meas tran trip_raw avg v(vs1) from=320n to=420n
 meas tran t_rdy when v(ready)=0.5 rise=1
 let tfrom = t_rdy + 220n
-let tto = t_rdy + 420n
+let tto = t_rdy + 320n
 let vs2t = v(vs2) + v(cs2)
 meas tran trip_cal avg vs2t from=\$&tfrom to=\$&tto
-let tend = t_rdy + 425n
+let tend = t_rdy + 325n
 meas tran b0 find v(d0) at=\$&tend
 meas tran b1 find v(d1) at=\$&tend
 meas tran b2 find v(d2) at=\$&tend
@@ -288,6 +267,7 @@ let trip_raw_mv = trip_raw*1e3
 let trip_cal_mv = trip_cal*1e3
 let t_ready_us = (t_rdy - $t_cal)*1e6
 print trip_raw_mv trip_cal_mv code t_ready_us
+rusage all
 .endc
 .end"
 close $f
@@ -305,14 +285,24 @@ set trip_raw [value $t2 trip_raw_mv]
 set trip_cal [value $t2 trip_cal_mv]
 set code [expr {int([value $t2 code])}]
 set t_ready [value $t2 t_ready_us]
-if {abs($trip_raw - $r1(bal32_rel_mv)) > 5.8} {
+if {abs($trip_raw - $r1(bal32_rel_mv)) > 5.2} {
     puts stderr "threshold: the raw servo ended at its reach ([format %.3f $trip_raw] mV against a start of [format %.3f $r1(bal32_rel_mv)] mV)"; exit 1
 }
 set cal_start [expr {$trip_raw + ($code - 32) * $r1(lsb_mv)}]
-if {abs($trip_cal - $cal_start) > 1.5} {
+if {abs($trip_cal - $cal_start) > 1.3} {
     puts stderr "threshold: the calibrated servo ended at its reach ([format %.3f $trip_cal] mV against a start of [format %.3f $cal_start] mV)"; exit 1
 }
 set secs [expr {([clock milliseconds] - $start) / 1000.0}]
+
+# ngspice's own analysis time, both runs and any stalled attempt
+set cpu 0.0
+foreach log [glob -directory $dir static.log cal.log cal_stall*.log static_stall*.log] {
+    if {![regexp -line {^Total analysis time \(seconds\) = (\S+)} [slurp $log] -> t]} {
+        if {[string match *_stall* $log]} continue
+        puts stderr "threshold: no analysis time in [file tail $log]"; exit 1
+    }
+    set cpu [expr {$cpu + $t}]
+}
 set gq $r1(gq_mv_per_ke)
 set thr_raw [expr {(1.6 - $trip_raw) / $gq * 1000.0}]
 set thr_cal [expr {(1.6 - $trip_cal) / $gq * 1000.0}]
@@ -324,6 +314,7 @@ puts [format "sample seed %s at %s: CSAOUT %.4f V, AOUT %.4f V, replica %.4f V; 
     $r1(replica_offset_mv) $trip_cal $err_lsb $code $t_ready $secs \
     [expr {[llength $::retried] ? "; run again after a solver stall: [join $::retried {, }]" : ""}]]
 puts "lsb_mv = $r1(lsb_mv)"
+puts "cpu_s = [format %.1f $cpu]"
 puts "raw_offset_mv = [format %.4f $trip_raw]"
 puts "replica_offset_mv = [format %.4f $r1(replica_offset_mv)]"
 puts "cal_error_lsb = [format %.3f $err_lsb]"

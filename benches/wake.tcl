@@ -1,7 +1,8 @@
 # ---------------------------------------------------------------------------
 # wake.tcl  Wake-up, calibration and hits of the whole channel
 # ---------------------------------------------------------------------------
-# Figures: t_ready_us, hit_15k, false_hits, bias_started (each the worse of two cases).
+# Figures: t_ready_us, hit_15k, false_hits, bias_started, bias_line_us (each the worse of two
+# cases).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set dir $::env(SIGNOFF_DIR)
@@ -17,8 +18,8 @@ set t_big      2300e-9
 set t_settled  2090e-9
 set t_ramp     2900e-9
 set ramp_from  -0.7e-3
-set ramp_step  0.02e-3
-set ramp_n     70
+set ramp_step  0.04e-3
+set ramp_n     35
 set t_stop     [expr {$t_ramp + ($ramp_n + 1) * 10e-9}]
 set vote_time  640e-9
 set drift_max  0.1e-3
@@ -63,6 +64,8 @@ proc deck {name cd code vrep} {
         append probe_lines "Vp_$line pd_$line 0 $drain\n"
         append saves " i(Vp_$line)"
     }
+    # EN last, for the plots (scripts/plot.tcl): the columns above keep their places
+    append saves " v(en)"
     set f [open [file join $dir $name.sp] w]
     puts $f "wake-up of the channel, Cd = ${cd}p, Rg code $code
 .include $::env(SIGNOFF_HEADER)
@@ -187,6 +190,7 @@ proc analyse {label cd code} {
     # bias lines: the time after which each unit current stays within 1 % of its value at 2.0 us
     set k_final [expr {int(round(2.0e-6 / 10e-9))}]
     set started 1
+    set slowest 0.0
     set line_times {}
     set idx 12
     foreach line $lines {
@@ -201,6 +205,7 @@ proc analyse {label cd code} {
         }
         incr idx
         if {$t_in < 0 || $t_rst < 0 || $t_in >= $t_rst} { set started 0 }
+        set slowest [expr {$t_in < 0 ? 999.0 : max($slowest, ($t_in - $t_en) * 1e6)}]
         lappend line_times "$line [expr {$t_in < 0 ? {never} : [format %.3f [expr {($t_in - $t_en) * 1e6}]]}]"
     }
 
@@ -246,7 +251,7 @@ proc analyse {label cd code} {
     }
     set retried [lsearch -all -inline -glob $::retried "$label *"]
     puts "case Cd ${cd}p code $code: EN 0.100 us; bias lines within 1 % (us after EN): [join $line_times {, }]; reset released [format %.3f [expr {$t_rst * 1e6}]] us; READY [expr {$t_ready < 0 ? {never} : [format %.3f [expr {$t_ready * 1e6}]]}] us, code $code_ready; baseline drift after the vote $drift mV; trip point $trip mV from balance; hit_15k $hit_15k; false hits $false_hits; t_ready $t_ready_us us[expr {[llength $retried] ? "; run again after a solver stall: [join $retried {, }]" : {}}]"
-    return [list $t_ready_us $hit_15k $false_hits $started]
+    return [list $t_ready_us $hit_15k $false_hits $started $slowest]
 }
 
 set r1 [analyse wake_1p 1 0]
@@ -255,3 +260,4 @@ puts "t_ready_us = [tcl::mathfunc::max [lindex $r1 0] [lindex $r5 0]]"
 puts "hit_15k = [tcl::mathfunc::min [lindex $r1 1] [lindex $r5 1]]"
 puts "false_hits = [tcl::mathfunc::max [lindex $r1 2] [lindex $r5 2]]"
 puts "bias_started = [tcl::mathfunc::min [lindex $r1 3] [lindex $r5 3]]"
+puts "bias_line_us = [format %.3f [tcl::mathfunc::max [lindex $r1 4] [lindex $r5 4]]]"

@@ -74,15 +74,17 @@ locked rows of the specification that the run judges.
      - CI time of the threshold bench
      - serious
      - each sample starts awake; one calibration transient a sample; servo trip points
-     - the threshold bench prints its run time a sample; missed, see ``signoff/pending``
-       (threshold_run_time: the logic's whole wake-up runs between the two servos)
+     - the threshold bench prints ngspice's analysis time a sample (cpu_s), held by the
+       project's row threshold_time; missed, see ``signoff/pending`` (the logic's whole
+       wake-up runs between the two servos)
    * - R11
      - Shifter noise
      - minor
      - none met: the shift source copies the IREF device with no mirror stage, for matching,
        and no line filter, for the start-up, so its noise reaches the shift node
-     - noise bench (total only, ``make enc``); budget taken as missed (``signoff/pending``,
-       shifter_noise), ENC row met
+     - noise bench: ENC at AOUT and at CSAOUT through the same shaper, the difference in
+       quadrature (shifter_enc_e), held by the project's row shifter_noise; missed (see
+       ``signoff/pending``), ENC row met
    * - R12
      - Fixed settle count holds tt to the slowest corner
      - minor
@@ -107,18 +109,24 @@ locked rows of the specification that the run judges.
      - Circuit faults escape a drawn core
      - serious
      - a core fault patches schematic and layout script alike
-     - fault x2_sleep_pullup (caught by sleep_current on the extracted core); LVS of the
-       patched copy
+     - faults x2_sleep_pullup (caught by sleep_current on the extracted core) and
+       miller_units (Cc with eight units: caught by rise_1p and, as miller_units_model, by the
+       model's row model_tr); LVS of each patched copy
    * - R16
      - Logic sleep current
      - serious
-     - not built yet: comes with the logic flow
-     - ``signoff/pending`` (logic_sleep_clock)
+     - the kit's clock gate (sg13g2_lgcp_1) on raw EN clocks the logic; a second gate stops the
+       sequencer after READY; the power bench runs the first gate's transistor netlist on the
+       running CLK; the flow's leakage at slow 125 C bounds the gated flops
+     - power bench, CI run, row sleep_current; flow bench (leakage_slow_nw); datasheet
    * - R17
      - Logic fault hidden by the vote
      - minor
-     - not built yet: comes with the logic bench
-     - ``signoff/pending`` (fault_sar_polarity)
+     - the logic bench checks every trial code of each search, the vote's codes and READY
+       against a reference written apart from the RTL (``model/logic_ref.sv``); the fault is
+       planted on bit 5
+     - fault sar_polarity, caught by logic_bench; ``tests/logic.test`` (the reference on known
+       streams)
    * - C1
      - A 5 pF pixel still charging when the reset ends
      - serious
@@ -138,8 +146,8 @@ locked rows of the specification that the run judges.
    * - C4
      - Sleep current leaves out the logic's clock
      - serious
-     - not built yet: the clock gate comes with the logic flow
-     - ``signoff/pending`` (logic_sleep_clock)
+     - the clock gate of R16, in the power bench from the kit's transistor netlist
+     - power bench, CI run, row sleep_current
    * - C5
      - Rise and ENC signed off on a core with no wiring
      - serious
@@ -154,7 +162,9 @@ locked rows of the specification that the run judges.
 
 R11 is left missed on purpose: the shift current is the one quantity whose random error the
 calibration cannot afford, and a filter on its line slowed the start-up past the reset. The
-ENC row holds with margin.
+noise bench now measures the share, and most of it is the shift source's own channel noise (a
+copy of the IREF device at its current density, so in weak inversion) driven into R_ls below the
+Cb corner, not the line's. The ENC row holds with margin; the stretch row does not.
 
 C3 changed after the first cut. A noise-free transient gives the comparator no dither, so the
 vote resolves the balance no finer than 1 LSB, and a trip point up to 1 LSB from balance is the

@@ -908,6 +908,14 @@ stack [expr {$x - 0.5}] [expr {$y - 0.07}] [expr {$x + 0.5}] [expr {$y + 0.13}] 
 via 5 [expr {$x - 0.65}] [expr {$y + 0.95}] [expr {$x + 0.75}] [expr {$y + 2.05}] 0 0
 rect m6 [expr {$x - 1.2}] [expr {$y + 0.4}] [expr {$cc_x + 4.0}] [expr {$y + 2.6}]
 
+# Inner nets named for the benches (labels, not ports)
+set x [expr {$rz_x + $rz_w / 2.0}]
+box values [expr {$x - 0.15}]um [expr {$pc - 1.65}]um [expr {$x + 0.15}]um [expr {$pc - 1.35}]um
+label x1 c m3
+set x [lindex $ccbot_x 0]
+box values [expr {$x - 0.15}]um [expr {$pc - 1.65}]um [expr {$x + 0.15}]um [expr {$pc - 1.35}]um
+label x2 c m3
+
 # ---------------------------------------------------------------------------
 # Ports, in the schematic's order
 # ---------------------------------------------------------------------------

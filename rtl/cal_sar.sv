@@ -18,22 +18,38 @@ module cal_sar #(
     parameter int SETTLE_MAX   = 60,
     parameter int VOTE_LOG2M   = 3
 ) (
-    input  logic [3:0] in_v,   // {clk, cal_en, hit, en}
-    output logic [8:0] out_v   // {rst, pwr, ready, dac[5:0]}
+    input  logic       clk,
+    input  logic       en,
+    input  logic       cal_en,
+    input  logic       hit,
+    output logic       rst,
+    output logic       pwr,
+    output logic       ready,
+    output logic [5:0] dac
 );
 
   // ---------------------------------------------------------------------------
-  // Ports by name
+  // Clock gates
   // ---------------------------------------------------------------------------
-  logic clk, cal_en, hit, en;
-  assign {clk, cal_en, hit, en} = in_v;
+  // The kit's latch-based gate passes CLK only while EN is high, so in sleep no
+  // register of this block sees a clock edge. A second gate on its output stops
+  // the sequencer once READY is set, so the logic draws no clock power while the
+  // channel takes data; it opens again when EN drops and resets READY.
+  logic gclk, sclk, ready_q;
+  sg13g2_lgcp_1 u_clock_gate (.GCLK(gclk), .CLK(clk),  .GATE(en));
+  sg13g2_lgcp_1 u_run_gate   (.GCLK(sclk), .CLK(gclk), .GATE(~ready_q));
 
-  logic       rst_q, ready_q;
+  // ---------------------------------------------------------------------------
+  // Outputs
+  // ---------------------------------------------------------------------------
+  logic       rst_q;
   logic [5:0] dac_q;
-  // pwr is EN itself.  While EN is low the outputs are the sleep values by EN
-  // alone (also before the first clock edge, whatever the registers hold).
-  assign out_v = en ? {rst_q, 1'b1, ready_q, dac_q}
-                    : {1'b1, 1'b0, 1'b0, 6'd32};
+  // While EN is low the outputs are the sleep values by EN alone (also before
+  // the first clock edge, whatever the registers hold).
+  assign rst   = en ? rst_q   : 1'b1;
+  assign pwr   = en;
+  assign ready = en ? ready_q : 1'b0;
+  assign dac   = en ? dac_q   : 6'd32;
 
   // ---------------------------------------------------------------------------
   // Constants
@@ -51,7 +67,7 @@ module cal_sar #(
   // Reset: asserted at once when EN falls, released on the second falling edge
   // ---------------------------------------------------------------------------
   logic [1:0] en_sync;
-  always_ff @(negedge clk or negedge en) begin
+  always_ff @(negedge gclk or negedge en) begin
     if (!en) en_sync <= 2'b00;
     else     en_sync <= {en_sync[0], 1'b1};
   end
@@ -143,9 +159,9 @@ module cal_sar #(
   assign inrange_next = !in_range ? 3'd0 : ((inrange == 3'd7) ? 3'd7 : inrange + 3'd1);
 
   // ---------------------------------------------------------------------------
-  // Sequencer: every register on the falling edge of CLK
+  // Sequencer: every register on the falling edge of the sequencer's clock
   // ---------------------------------------------------------------------------
-  always_ff @(negedge clk or negedge arst_n) begin
+  always_ff @(negedge sclk or negedge arst_n) begin
     if (!arst_n) begin
       state      <= S_RESET;
       rst_q      <= 1'b1;

@@ -14,7 +14,7 @@ proc run {args} {
     return [list $rc $last]
 }
 set start [clock seconds]
-foreach target {rtl core-layout} {
+foreach target {rtl core-layout unit} {
     lassign [run make $target] rc
     if {$rc} { puts stderr "make test: make $target failed"; exit 1 }
 }

@@ -1,11 +1,12 @@
 # Design failures
 
-Each entry: what failed, the cause, the fix. Figures name the run that made them (scratch runs of
-the block under `signoff sim` at the corner given, or the project's benches).
+Each entry: what failed, the cause, the fix. Figures name the committed bench and run that made
+them; where a failure was seen on a scratch bench that the project does not keep, the entry says
+so and gives no figure.
 
-## 1. Bias-line noise copied into the first stage's load (ENC 361 e-, then ~1000 e-)
-- What: ENC at 1 pF, code 0, tt: 361 e- (scratch noise bench, ideal 25 uA diode for `vbp`); the
-  `vbp` diode alone gave 279 e-.
+## 1. Bias-line noise copied into the first stage's load (ENC ~1000 e-)
+- What: ENC at 1 pF, code 0, tt, far above the budget; a scratch noise bench (not kept) with an
+  ideal diode for `vbp` showed that the diode's noise was most of it.
 - Cause: S1's PMOS load is 60 copies of the line's unit, so the diode's noise current reaches the
   input node multiplied by 60 (noise power x60 against the load's own).
 - Fix: an RC filter on the load line inside the csa, bypassed by a transmission gate while RST
@@ -13,23 +14,25 @@ the block under `signoff sim` at the corner given, or the project's benches).
   the loads copy that chain x60 to x300, and without the filter the ENC was ~1000 e- (noise bench,
   all corners); with the final 20 kOhm filter it is ~300 e- (entry 4 tells why not larger).
 
-## 2. A MOS gate as filter capacitor made noise (129 e-)
-- What: with a 20 x 20 um PMOS gate as the filter's capacitor, that device alone gave 129 e- of ENC.
+## 2. A MOS gate as filter capacitor made noise
+- What: with a 20 x 20 um PMOS gate as the filter's capacitor, that device alone added a large
+  share of the ENC (scratch noise bench, not kept).
 - Cause: the PSP model gives the MOS capacitor channel and induced-gate noise at the filtered node.
 - Fix: a 4 pF cap_cmim (noiseless).
 
 ## 3. Level shifter too slow to settle at wake-up, and noisy
 - What: first cut 5 uA through 54 kOhm with Cb = 3 pF: R_ls * Cb = 160 ns, so the shifted level
   (0.27 V from zero after sleep) needs ~8.6 time constants, 1.4 us, to reach 0.05 mV: the wake-up
-  budget would go to the shifter alone. Its current source, a 14:1 copy of the bias diode, gave
-  105 e- (own) and 313 e- (diode) of ENC.
+  budget would go to the shifter alone. Its current source, a 14:1 copy of the bias diode, added
+  the diode's noise multiplied by the ratio (scratch noise bench, not kept).
 - Cause: the shift is I x R_ls across Cb, so R_ls * Cb sets the settling; a mirrored current source
   carries the diode's noise multiplied by the ratio.
 - Fix: 70 uA through 3.9 kOhm with Cb = 5 pF (20 ns, settled inside the reset), the bias diode made
   14 units so that the copy is 1:1, and the source 70 um / 4 um long (a 280 um / 1 um source gave
-  induced-gate noise). ENC 203 e- at tt (scratch noise bench).
+  induced-gate noise).
   Since reworked for matching (entry 9): 50 uA, copied from the IREF device with no mirror
-  stage, through 5.6 kOhm, with Cb = 7.4 pF.
+  stage, through 5.6 kOhm, with Cb = 7.4 pF. Its share of the ENC is now measured by the noise
+  bench (shifter_enc_e) and misses its budget (signoff/pending, shifter_noise).
 
 ## 4. The load-line filter's own tail spoilt the calibration (wake bench)
 - What: with the filter of entry 1 (200 kOhm, bypassed while RST is high), AOUT dipped by 4 mV when
@@ -46,11 +49,12 @@ the block under `signoff sim` at the corner given, or the project's benches).
 
 ## 5. The reset switch was off at mid-rail at the slow, cold corner
 - What: wake bench at ss_1p08_m20: the reset held IN for the whole RST_MAX (1 us) and IN charged
-  at ~1 uA; the 0.3 um NMOS switch measured 1.7 MOhm there (scratch switch bench).
+  at ~1 uA; the 0.3 um NMOS switch was nearly off there (scratch switch bench, not kept).
 - Cause: both ends of the reset path sit at VGS1 (~0.55-0.6 V); with a 1.08 V gate an NMOS is in
   weak inversion, and a PMOS with its well on vdd has a raised threshold.
-- Fix: a transmission gate (NMOS 2 um, PMOS 4 um with its n-well tied to its rr end): 8.5 kOhm at
-  ss_1p08_m20 in series with the 50 kOhm rppd. The reset then ended at RST_MIN at every corner.
+- Fix: a transmission gate (NMOS 2 um, PMOS 4 um with its n-well tied to its rr end), small
+  against the 50 kOhm rppd in series. The reset then ended within its bound at every corner (wake
+  bench, every corner).
 
 ## 6. The shifter's source out of saturation at ss_1p08_m20
 - What: dcwindow bench at ss_1p08_m20: VDS - VDsat of the level-shift source = -32 mV (its unit
@@ -66,7 +70,8 @@ the block under `signoff sim` at the corner given, or the project's benches).
   depends on the held HIT state, so each evaluation started unbalanced by ~0.18 mV (referred to
   the latch) according to the last decision.
 - Fix: each StrongARM output drives one identical minimum inverter, and the SR latch (now NAND)
-  sits behind them; the residual memory is ~9 uV at AOUT (disc's scratch ramp bench, tt).
+  sits behind them. The disc_memory bench gives the trip point after a run of 1s and after a run
+  of 0s (doc/datasheet.md, section 11.5).
 
 ## 8. Simulator stalls at balance and at source steps ("timestep too small")
 - What: wake and threshold runs stopped with "timestep too small" at node hit (the latch at
@@ -77,7 +82,7 @@ the block under `signoff sim` at the corner given, or the project's benches).
 - Fix: dVth, windows and servo rates as smooth functions (PWL gates, v(ready)/vdd), trrandom steps
   through a 0.3 ns RC, a shunt of 10 pS from every node (rshunt = 1e11; 1 pS still left two
   threshold samples of 24 and the 5 pF wake case at tt stalled at a decision, and 10 pS ran all
-  three through; scratch reruns of those decks), and reltol back to 1e-4 (the kit note's value).
+  three through, in reruns of those decks), and reltol back to 1e-4 (the kit note's value).
   A run that still stalls is run again with reltol 1e-3, then with first-order Gear
   (benches/runlib.tcl), keeps the stalled log, and says so on its line.
 
@@ -96,17 +101,17 @@ the block under `signoff sim` at the corner given, or the project's benches).
   the dispersion row is met (README, results).
 
 ## 10. Ladder switches too resistive
-- What: the third stage's ladder switches (40 um PMOS) measured 12.5% of a unit's resistance at tt
-  and 16% at ss_1p08_85 at code 7 (scratch on-resistance bench), against the 10% budget.
+- What: the third stage's ladder switches (40 um PMOS) were above 10% of a unit's resistance at
+  code 7 at tt and ss_1p08_85 (scratch on-resistance bench, not kept), against the 10% budget.
 - Cause: a 410 ohm unit needs a switch of ~40 ohm; 40 um at minimum length gives 50-65 ohm.
-- Fix: 80 um switches: 8.0% at ss_1p08_85, 4.7% at ff_1p32_m20.
+- Fix: 80 um switches, half the on-resistance (the dcwindow bench holds their VDS in its window).
 
 ## 11. S1's threshold spread from the kit's length draw (offset bench)
 - What: the core alone, sampled, gave a VGS1 spread of 2.2 mV with S1 as one device of
-  w=160u l=0.13u (scratch runs of the offset bench, tt, 24 samples).
+  w=160u l=0.13u (the offset bench on that earlier S1, tt, 24 samples).
 - Cause: the kit draws a length error once per instance (about 2 nm), not per finger, and at
   l=0.13u the threshold is steep in L, so one instance carries the whole error.
-- Fix: S1 as eight separate devices of four fingers at l=0.15u: 0.94 mV (same bench). The
+- Fix: S1 as eight separate devices of four fingers at l=0.15u: 0.94 mV (the same bench). The
   follower in the shifter is four instances for the same reason.
 
 ## 12. The 5 pF reset released with the baseline outside the DAC's range (wake bench)
@@ -130,7 +135,8 @@ the block under `signoff sim` at the corner given, or the project's benches).
 
 ## 14. Kit-cell drivers on an ideal supply stalled the solver (threshold bench)
 - What: with the SAR's outputs driven through the kit's standard cells on an ideal source, the
-  threshold transient stopped at 20 ns with "timestep too small" (tt, 2-sample scratch run).
+  threshold transient stopped at 20 ns with "timestep too small" (threshold bench, two samples
+  at tt).
 - Cause: the cells' supply node had no impedance, so each edge's crowbar current was a step
   the solver could not follow.
 - Fix: the drivers' supply through 1 ohm and 10 pF (`benches/drivers.inc`).
@@ -158,3 +164,13 @@ the block under `signoff sim` at the corner given, or the project's benches).
   part of Rf's noise moved the count, and the round's window could sit off-centre.
 - Fix: a second round of 32 decisions centred on the first round's estimate, the final code the
   mean of the two (`rtl/cal_sar.sv`).
+
+## 17. The logic clocked an idle sequencer while the channel took data (flow bench)
+- What: the flow's power report at typ gave 1.79 mW for the logic awake, 0.43 mW of it the clock
+  tree of 78 flops, against the channel's 4.24 mW and the 6 mW row (flow bench, first run).
+- Cause: the clock gate stopped the clock in sleep only; after READY the sequencer sits in its
+  last state, but every flop was still clocked at 100 MHz.
+- Fix: a second kit clock gate on the first one's output, enabled while READY is low, clocks the
+  sequencer; after READY only the synchroniser's two flops and the gates see the clock. OpenSTA's
+  report assumes a running clock, so its figure (1.53 mW, flow bench after the change) is the
+  logic's power during the calibration, not after it.

@@ -1,0 +1,430 @@
+# nuthatch: power-pulsed charge-sensitive readout channel
+
+## 1. Description
+
+nuthatch is one readout channel for a hybrid pixel sensor, on IHP SG13G2 with sg13_lv devices at
+1.2 V. A three-stage charge amplifier integrates the pixel's charge on Cf (200 fF) and returns to
+its baseline through Rf (500 kOhm). Its third stage is a PMOS common source whose source
+resistor is a 3-bit switched rppd ladder: code 0 (largest Rg, lowest gain) serves 1 pF pixels,
+code 7 serves 5 pF. A level shifter and an NMOS source follower drive AOUT, which a clocked
+discriminator (resistively loaded preamplifier, StrongARM latch, SR latch) compares with the
+periphery's threshold VTH. A 6-bit current DAC trims the preamplifier, and a SystemVerilog
+successive-approximation search (`rtl/cal_sar.sv`) sets it at every wake-up. Between bunch trains
+the channel sleeps; a wake-up takes at most 2 us from EN to READY.
+
+A hit is electrons, that is conventional current out of IN. CSAOUT and AOUT rise, by G_q = 0.62 mV
+per 1000 electrons at AOUT at tt, and HIT is 1 when AOUT is above VTH plus the trim. The rise
+time at AOUT on a 1 pF pixel is 2.34 ns at tt and at most 2.74 ns over the corners (limit 4 ns).
+
+The block diagram, the blocks and the layout are in the README. Every figure in this datasheet
+names its bench; the corner figures come from the CI run that section 4 names, the rest from the
+runs named beside them.
+
+## 2. Ports
+
+The analog channel is the subcircuit `channel` (`blocks/channel.spice`). Its ports, in order:
+
+| port | direction | function |
+|---|---|---|
+| `in` | analog | pixel input; Cd from 1 to 5 pF to ground |
+| `aout` | analog out | shaped output after the follower; 0.5 pF monitor load in the benches |
+| `hit` | digital out | discriminator decision, held from one CLK rising edge to the next |
+| `vth` | analog in | threshold from the periphery (1 kOhm, 1 pF line in the benches) |
+| `clk` | digital in | 100 MHz; the latch evaluates on the rising edge |
+| `pwr` | digital in | from the logic: bias on and latch clocked when high |
+| `rst` | digital in | from the logic: reset switch across Rf |
+| `rg0`..`rg2` | digital in | Rg code of the third stage (section 3) |
+| `iref` | analog | 10 uA reference, sunk out of the pin, switched with EN by the periphery |
+| `d0`..`d5` | digital in | trim code from the logic; code 32 is the centre |
+| `vdd`, `vss` | supply | 1.08 to 1.32 V |
+
+The logic is the module `cal_sar` (`rtl/cal_sar.sv`, synthesisable, with the kit's clock gate
+sg13g2_lgcp_1). Its ports:
+
+| port | direction | function |
+|---|---|---|
+| `clk` | in | the channel's CLK |
+| `en` | in | power-up enable from the periphery; low resets the logic at once |
+| `cal_en` | in | calibration enable; low leaves the trim at code 32 |
+| `hit` | in | from the channel |
+| `rst`, `pwr` | out | to the channel |
+| `ready` | out | calibration done; the periphery steps VTH by dVth when it rises |
+| `dac[5:0]` | out | trim code to `d5`..`d0` |
+
+In the benches the logic runs under ngspice's d_cosim (`rtl/cal_sar_cosim.sv` gives it one input
+and one output vector), and every digital input of the channel comes through a kit buffer
+(`benches/drivers.inc`).
+
+## 3. Operating conditions
+
+The channel is specified over the ranges below; the five corners of the table in section 4 span
+them, and four crossings (doc/crossings.md) break their pairings.
+
+| condition | value |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | -20 to 85 C |
+| corners | tt (1.20 V, 27 C); ss_1p08_m20; ss_1p08_85; ff_1p32_m20; ff_1p32_85 (slow corners with wcs passives, fast with bcs) |
+| reference current | 10 uA into `iref`, on while EN is high |
+| clock | 100 MHz, running in sleep |
+| pixel capacitance | 1 to 5 pF |
+
+The Rg code is chosen by the pixel's capacitance (`blocks/rg_codes.tcl`); the lower bound of each
+range is included:
+
+| Cd (pF) | 1.0-1.5 | 1.5-2.0 | 2.0-2.5 | 2.5-3.0 | 3.0-3.5 | 3.5-4.0 | 4.0-4.5 | 4.5-5.0 |
+|---|---|---|---|---|---|---|---|---|
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+
+VTH is the AOUT of a replica front (bias, core and shifter on their own supply and IREF, Cd =
+1 pF, its output low-passed with a time constant of at least 1 us) plus dVth. The periphery holds
+dVth at 0 during the calibration, so that the search balances the comparator at the channel's own
+baseline, and steps it when READY rises; +1.6 mV gives about 2600 e- at tt. The replica is one
+circuit a chip, so its own mismatch moves every channel's threshold alike: in the threshold bench
+a sampled replica would add 1.53 mV sigma at AOUT (24 samples, tt), which is the spread of dVth
+to set once a chip.
+
+## 4. Results
+
+The table holds every row of the specification from the CI run of `make test` on a clean clone
+(`bash .ci/run`, commit COMMIT, DATE). Figures are from the transistor benches with the core as
+its C-only extraction (Magic, parallel fingers merged) and the other blocks as schematics, except
+model_rise (the real-number model against transistors) and the logic's rows (RTL and the stock
+flow). Margin is to the limit at the worst corner.
+
+| row | limit | worst figure | at | margin | source |
+|---|---|---|---|---|---|
+| rise_1p: 10-90% rise at AOUT, 1 pF, code 0 | <= 4 ns | 2.74 ns (2.34 at tt) | ss_1p08_85 | 1.26 ns | extracted core |
+| rise_5p: 10-90% rise at AOUT, 5 pF, code 7 | <= 10 ns | 4.88 ns (4.15 at tt) | ss_1p08_85 | 5.1 ns | extracted core |
+| phase_margin: Cd 1-5 pF at each code, and the reset state | >= 45 deg | 70.8 deg (90 points) | ff_1p32_85 | 25.8 deg | core schematic |
+| enc_1p: ENC at 1 pF, code 0, 20 ns CR-RC | <= 500 e- | 333 e- (293 at tt) | ff_1p32_85 | 167 e- | extracted core, .noise |
+| enc_1p_stretch | <= 250 e- | 333 e- | ff_1p32_85 | missed | extracted core, .noise |
+| wake: EN to READY, 1 and 5 pF | <= 2 us | 1.84 us (1.78 at tt) | ss_1p08_m20 | 0.16 us | transistors with logic |
+| wake_stretch | <= 1 us | 1.78 us at best | every corner | missed | transistors with logic |
+| hit_15k, job_tt: a 15k e- pulse after READY fires | 1 | 1 | every corner | | transistors with logic |
+| false_hits: none from READY to the pulse | 0 | 0 | every corner | | transistors with logic |
+| bias_startup: lines settled before the reset ends | 1 | 1 | every corner | | transistors with logic |
+| dispersion: threshold after calibration | <= 400 e- | 238 e- (24 samples) | tt | 162 e- | transistors, mismatch |
+| dispersion_raw: before calibration, printed | none | 4251 e- | tt | | transistors, mismatch |
+| active_power | <= 6 mW | 4.29 mW | tt | 1.71 mW | transistors |
+| sleep_current, CLK running | <= 5 uA | 2.68 uA | ff_1p32_85 | 2.32 uA | transistors, kit clock gate |
+| model_rise: model against transistors, 1 pF | <= 15 % | 6.5 % | ss_1p08_m20 | 8.5 % | model |
+| logic_bench: failures of the self-checking bench | 0 | 0 | | | RTL around the model |
+| logic_reset: unknown outputs in Icarus | 0 | 0 | | | RTL |
+| flow_violations: routing and antenna | 0 | 0 | | | stock ORFS flow |
+| flow_setup: worst setup slack, slow and fast | >= 0 ns | 0.396 ns | slow | 0.396 ns | stock ORFS flow |
+| flow_hold: worst hold slack, slow and fast | >= 0 ns | 0.067 ns | fast | 0.067 ns | stock ORFS flow |
+
+The drawn core's own configuration (`signoff/core.toml`) is signed off in the same run: zero DRC
+errors in the kit's KLayout deck, an LVS match by netgen, and a CSAOUT rise at 1 pF of at most
+2.49 ns (the project's row, 3.5 ns). The project's own budget rows, and the ones it misses, are in
+section 12.
+
+## 5. Noise
+
+The ENC below is the equivalent noise charge at AOUT through a noiseless 20 ns CR-RC weighting,
+from `.noise` (an estimate: ngspice's devices are silent in transient), at tt, for every pixel
+capacitance and Rg code; the assigned code is in bold (`make enc-map`, doc/enc_map.md, where the
+run is named):
+
+| Cd (pF) | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 |
+|---|---|---|---|---|---|---|---|---|
+| 1.0 | **293** | 293 | 293 | 293 | 293 | 293 | 294 | 294 |
+| 1.5 | 337 | **337** | 337 | 337 | 338 | 338 | 338 | 338 |
+| 2.0 | 384 | 385 | **385** | 385 | 386 | 386 | 386 | 386 |
+| 2.5 | 434 | 435 | 435 | **436** | 436 | 436 | 436 | 437 |
+| 3.0 | 486 | 486 | 487 | 487 | **488** | 488 | 488 | 489 |
+| 3.5 | 539 | 540 | 540 | 541 | 541 | **541** | 541 | 542 |
+| 4.0 | 594 | 594 | 594 | 594 | 595 | 595 | **595** | 596 |
+| 4.5 | 650 | 649 | 649 | 649 | 649 | 650 | 650 | **650** |
+| 5.0 | 706 | 705 | 704 | 704 | 705 | 705 | 705 | **705** |
+
+The code sets the speed, not the noise: at any Cd the eight codes lie within 3 e-. The ENC grows
+with Cd as series noise does. At 1 pF the shifter and follower contribute 191 e- in quadrature at
+tt (noise bench: 293 e- at AOUT, 222 e- at CSAOUT through the same shaper), most of it the shift
+source's channel noise; section 12 keeps that budget open.
+
+![ENC against Cd and Rg code](plots/enc_map_tt.png)
+
+## 6. Rise time
+
+The AOUT step for 15k electrons in 0.1 ns at tt (rise bench through `make plots`): 2.34 ns at
+1 pF, code 0, and 4.15 ns at 5 pF, code 7. The step then decays with Rf*Cf (110 ns).
+
+![AOUT step at 1 pF and 5 pF](plots/rise_tt.png)
+
+## 7. Wake-up
+
+EN rises after a sleep that has reached its leakage state. The phases at tt and at the slowest
+corner are below, from the wake bench (EN at 0.1 us; times after EN, the worse of the 1 pF and
+5 pF cases):
+
+| phase | tt | ss_1p08_m20 | budget |
+|---|---|---|---|
+| slowest bias line within 1 % | 0.32 us | 0.47 us | 0.1 us (tt), 0.2 us |
+| reset released | 0.48 us | 0.54 us | |
+| READY | 1.78 us | 1.84 us | 1 us (stretch), 2 us |
+
+The logic holds the reset for at least 450 ns and until four decisions in a row, alternating
+codes 0 and 63, find the baseline inside the DAC's range (at most 1 us). Coarse searches repeat
+until two agree within 1 LSB, a fixed wait follows, then a final search and two vote rounds of 32
+decisions dithered over C-1..C+2, the second centred on the first one's estimate. With cal_en
+low the trim stays at code 32 and READY comes at the settle bound.
+
+![wake-up timeline](plots/wake_tt.png)
+
+## 8. Threshold and dispersion
+
+The threshold bench draws mismatch in every block of the channel (24 fixed-seed samples, tt),
+adds the channel's noise and the comparator's own noise (sized from `.noise`) to the calibration
+transient, and finds each trip point with a servo on dVth:
+
+| figure | value |
+|---|---|
+| raw offset at AOUT, channel against replica | 2.63 mV sigma |
+| threshold dispersion before calibration (code 32) | 4251 e- rms |
+| threshold dispersion after calibration | 238 e- rms |
+| calibrated trip point from balance | 0.35 LSB rms (none beyond 1 LSB) |
+| LSB at AOUT | 0.405 mV (0.386-0.427 over the samples) |
+| noise at AOUT: below and above 5 MHz, comparator | 165, 192, 363 uV rms |
+
+The model (section 10) extends the record. `make dispersion-model` draws 1000 channels' raw
+offsets from the 24 samples' mean and sigma and runs each one's wake-up with its own noise
+seed (doc/dispersion_model.md, where the run is named):
+
+MODEL_DISPERSION
+
+## 9. Power and area
+
+Active power is the channel's supply after READY with the trim at code 32 (power bench, tt):
+4.29 mW, the logic's first clock gate and its load on the running clock included. In sleep the
+channel draws 2.68 uA at ff_1p32_85 (1.25 uA at tt) with CLK running. The kit's clock gate,
+simulated from its transistor netlist on that clock, is about 1.4 uA of it: the same corner gave
+1.25 uA without the gate (CI run of commit c3bd753).
+
+The logic's own power comes from the stock flow (flow bench, OpenSTA at typ with its default
+activity): 1.53 mW while it calibrates, 0.54 mW of it the clock. After READY a second clock
+gate stops the sequencer, and only the synchroniser's two flops and the gates see the clock. Its
+leakage at the slow 125 C Liberty is 0.80 uA (0.86 uW): the kit has no Liberty at 85 C, so this
+is the bound that the specification's method gives for the gated flops in sleep, beside the
+channel's 2.68 uA.
+
+The areas are below:
+
+| block | area | source |
+|---|---|---|
+| core (charge amplifier and third stage) | 163.0 x 112.6 um (18357 um2) | `layout/core.tcl`, signoff/core.toml |
+| logic, standard cells | 14209 um2 (1150 cells, 78 flops) | flow bench |
+| logic, placed core / die | 23515 / 36493 um2 | flow bench |
+
+The vote's arithmetic is about two thirds of the logic's cells. The shifter, bias, discriminator
+and DAC are not drawn yet.
+
+![core layout](../layout/core.png)
+
+## 10. Model
+
+`model/nuthatch.sv` is a real-number SystemVerilog model of the channel with the logic itself
+(`rtl/cal_sar.sv`) inside. It reads:
+
+    (Cd + Cin + Cf) dvin/dt = -i_det + Cf dvo/dt + (vo - vin)/Rf
+    dv2/dt  = (gm1/Cc) (vin + dvin/dt / wz) - v2 (gm1/Cc) / A12
+    dvo/dt  = w3 (-A3(code) v2 - vo)
+    dva/dt  = w_sf (G_sf vo - va)
+    AOUT    = baseline(t) + va + slow and fast Gauss-Markov noise (seeded)
+    HIT     = AOUT + offset + trim(code) + comparator noise > VTH + dVth, at CLK rising
+
+The model bench (`benches/model.tcl`) measures every parameter at the run's corner from the
+transistors, with the core extracted: the open-loop transfers x2/in (Miller pair) and CSAOUT/x2
+(third stage) for each code from one AC analysis with the loop closed, Rf, Cf and Cin from the
+input node, the follower's gain and pole, the noise at AOUT below and above 10 MHz, the
+comparator's LSB, range and own noise. At tt, 1 pF:
+
+| code | A3 | CSAOUT pole (MHz) | gm1/(2 pi Cc) (MHz) |
+|---|---|---|---|
+| 0 | 1.775 | 527 | 606 |
+| 1 | 2.141 | 499 | 604 |
+| 2 | 2.416 | 487 | 603 |
+| 3 | 2.632 | 483 | 601 |
+| 4 | 2.804 | 482 | 600 |
+| 5 | 2.946 | 481 | 599 |
+| 6 | 3.065 | 482 | 599 |
+| 7 | 3.165 | 482 | 598 |
+
+The other parameters at tt: A12 224, nulling zero 2024 MHz, Rf 550 kOhm, Cf 204.8 fF, Cin
+0.595 pF (beta 0.114 at 1 pF, crossover 122 MHz), follower gain 0.844 with a pole at 773 MHz, LSB
+0.402 mV, range -12.89 / +12.50 mV, comparator noise 362 uV. The model's rise at 1 pF, code 0,
+against the transistors' from the same bench:
+
+| corner | transistors (ns) | model (ns) | error |
+|---|---|---|---|
+| tt | 2.341 | 2.232 | 4.7 % |
+| ss_1p08_m20 | 2.392 | 2.236 | 6.5 % |
+| ss_1p08_85 | 2.734 | 2.594 | 5.1 % |
+| ff_1p32_m20 | 2.022 | 1.940 | 4.1 % |
+| ff_1p32_85 | 2.402 | 2.373 | 1.2 % |
+
+The model reads about 5 % fast: it keeps one pole for each of CSAOUT and the follower, and the
+follower's gain falls faster above 200 MHz than one pole gives.
+
+## 11. Blocks
+
+Each block is one hand-written SPICE subcircuit in `blocks/`. The sections below give the
+budgets of the architecture beside the figures measured. Every figure names the bench that made
+it; the runs are `signoff sim signoff/nuthatch.toml BENCH` on 2026-12-23 at the five corners
+unless a corner is named, with the sources of that day, which the blocks have kept since.
+
+### 11.1. Signal path operating point
+
+The dcwindow bench (run with `--schematic`, since it probes devices by name) gives the levels and
+the least VDS - VDsat of the signal path and the preamplifier (budget >= 50 mV):
+
+| figure | tt | ss_1p08_m20 | ss_1p08_85 | ff_1p32_m20 | ff_1p32_85 | budget |
+|---|---|---|---|---|---|---|
+| CSAOUT (V) | 0.492 | 0.563 | 0.508 | 0.470 | 0.413 | |
+| shifted node (V) | 0.769 | 0.856 | 0.813 | 0.721 | 0.671 | <= VDD - 0.15 V |
+| AOUT (V) | 0.333 | 0.360 | 0.337 | 0.323 | 0.296 | ~0.3 V |
+| S1 current (mA) | 1.52 | 1.40 | 1.44 | 1.62 | 1.62 | 1.5 |
+| gm1 (mS) | 19.9 | 20.4 | 17.7 | 22.3 | 19.3 | >= 15 |
+| gm2 (mS) | 7.00 | 7.32 | 6.49 | 7.54 | 6.58 | |
+| S3 current (mA) | 0.72 | 0.76 | 0.67 | 0.77 | 0.66 | ~0.8 |
+| Rg DC drop (V) | 0.125 | 0.143 | 0.127 | 0.121 | 0.104 | <= 0.150 |
+| least headroom (mV) | 147 | 83 | 85 | 163 | 75 | >= 50 |
+
+The least headroom is the shift source's at the slow corners and the follower's sink at
+ff_1p32_85. Rz (rppd, 0.6 squares) is 172 Ohm at the wcs sheet resistance against 1/gm2 = 154 Ohm
+at ss_1p08_85.
+
+### 11.2. Core (csa + stage3)
+
+The core's own configuration, `signoff/core.toml`, judges the drawn core alone: its rise at
+CSAOUT (core_rise bench, 1 pF, code 0, extracted), the kit's DRC deck, netgen LVS and the area.
+Its figures are those of the CI run that section 4 names; that configuration
+simulates signoff's own extraction, one instance a finger. The channel's benches simulate
+`layout/extract.tcl`'s extraction of the same GDS with parallel fingers merged, which carries one
+finger's diffusion areas for the group and so reads the rise about 7 % slower (doc/failures.md,
+entry 15).
+
+The core alone contributes 0.84 mV sigma of raw offset at AOUT (offset bench, `--at sampled=2`,
+tt, 24 samples); section 11.6 gives every block.
+
+### 11.3. Shifter
+
+The shifter_dc bench sets CSAOUT with a mismatch-free bias and core and reads the shifter:
+
+| figure | tt | ss_1p08_m20 | ss_1p08_85 | ff_1p32_m20 | ff_1p32_85 | budget |
+|---|---|---|---|---|---|---|
+| level shift (V) | 0.277 | 0.293 | 0.305 | 0.251 | 0.258 | 0.25-0.35 |
+| follower current (mA) | 0.324 | 0.313 | 0.322 | 0.328 | 0.335 | >= 0.3 |
+| shift source headroom (mV) | 272 | 83 | 85 | 460 | 470 | >= 50 |
+| sink headroom (mV) | 147 | 200 | 116 | 163 | 75 | >= 50 |
+| Cb/(Cb + C_ls) against DC gain | 0.989 | 1.028 | 1.013 | 0.981 | 0.977 | within 3 % of 1 |
+| high-frequency gain, shift node | 0.970 | 0.972 | 0.972 | 0.967 | 0.967 | |
+
+The budget of 50 e- of ENC for the shifter [R11] is missed: its source copies the IREF device
+with no mirror stage and no line filter, for matching and start-up, and at that current density
+its channel noise reaches the shifted node through R_ls. The noise bench gives 191 e- at tt
+(section 5), and the ENC row is met.
+
+### 11.4. Bias
+
+The bias_match bench (tt, 24 samples) reads each line of a sampled bias with a mismatch-free copy
+of the line's user, against the same copy on a mismatch-free bias:
+
+| line error, sigma | figure |
+|---|---|
+| vbls (shift current, as shift voltage) | 0.17 mV |
+| vbp (S1 and S2 loads) | 0.76 % |
+| vbdac (DAC unit) | 0.76 % |
+| preamplifier gm (vbpre) | 1.97 % |
+| LSB | 1.83 % |
+| AOUT, bias alone sampled | 0.32 mV |
+| AOUT, shifter alone sampled | 0.96 mV |
+| AOUT, both sampled | 0.75 mV |
+
+The start-up of every line from sleep is the wake bench's: it prints the time each line's unit
+current takes to come within 1 % of its final value, and bias_started (the row bias_startup).
+Those figures are in section 7, from the CI run.
+
+### 11.5. Discriminator and DAC
+
+The disc_dc bench drives AOUT = VTH = 0.30 V and reads the preamplifier and the DAC:
+
+| figure | tt | ss_1p08_m20 | ss_1p08_85 | ff_1p32_m20 | ff_1p32_85 | budget |
+|---|---|---|---|---|---|---|
+| preamplifier gain | 6.40 | 6.16 | 6.06 | 6.72 | 6.24 | 6-10 |
+| output pole (MHz) | 343 | 309 | 304 | 390 | 394 | >= 300 |
+| LSB at AOUT (mV) | 0.402 | 0.438 | 0.442 | 0.357 | 0.375 | 0.35-0.45 |
+| range below code 32 (mV) | 12.88 | 14.06 | 14.17 | 11.43 | 12.01 | >= 12.5 |
+| range above code 32 (mV) | 12.48 | 13.64 | 13.75 | 11.07 | 11.63 | >= 12.5 |
+| code 32 balance (uV) | -0.71 | -1.45 | -1.52 | -0.50 | -0.38 | |
+
+The range misses its 12.5 mV budget at the fast corners and by 0.02 mV at tt: the LSB window
+was kept, and 31 LSB at the smallest LSB (11.1 mV) still cover 4 sigma of the raw offset at tt
+(section 11.6).
+
+The disc_noise bench estimates the comparator's own noise referred to AOUT from `.noise` (the
+preamplifier's output noise over its gain, and the StrongARM's input pair before regeneration):
+
+| noise at AOUT (uV rms) | tt | ss_1p08_m20 | ss_1p08_85 | ff_1p32_m20 | ff_1p32_85 |
+|---|---|---|---|---|---|
+| preamplifier | 238 | 224 | 268 | 213 | 262 |
+| latch | 273 | 264 | 336 | 232 | 296 |
+| comparator | 362 | 346 | 430 | 315 | 396 |
+
+The threshold bench adds this noise at tt to the channel's own in its calibration transient.
+
+At tt, the disc_timing bench (kit-cell drivers on CLK and PWR, VTH through 1 kOhm) gives a HIT
+delay after CLK of 0.61 ns rising and 0.59 ns falling, no pattern error over nine decisions,
+93.9 uA from the supply awake with CLK running, 7.1 nA asleep, and a kickback of 2.0 mV
+peak-to-peak on VTH that settles to 17 uV before the next edge. The disc_memory bench ramps VTH
+slowly through the trip point: HIT switches once (no decision memory).
+
+The disc_offset bench (tt, 24 samples) servoes VTH to the clocked trip point of a sampled disc and
+DAC against a mismatch-free copy: 1.66 mV sigma at AOUT, against the budget of 2 mV for the
+latch's offset; it is in the raw offset that the calibration removes.
+
+### 11.6. Raw offset by block
+
+The offset bench draws mismatch in the blocks chosen by `--at sampled=N` and reads the static
+trip point of the channel against a mismatch-free replica (tt, 24 samples each):
+
+| blocks sampled | raw offset sigma at AOUT (mV) |
+|---|---|
+| bias (sampled=1) | 0.59 |
+| core (sampled=2) | 0.84 |
+| shifter (sampled=4) | 1.00 |
+| disc (sampled=8) | 1.27 |
+| dac (sampled=16) | 0.04 |
+| all (sampled=31) | 1.87 |
+
+The budget is 2.7 mV sigma for all blocks together, so that 4 sigma fits the DAC's smallest
+range (31 LSB of 0.357 mV at ff_1p32_m20, 11.1 mV); the channel reads 1.87 mV here, a static
+balance of the preamplifier. The threshold bench's clocked raw trip point, which adds the latch's
+own offset, gives 2.64 mV sigma (CI run of commit c3bd753, 24 samples), within the budget. The core is its
+schematic with estimated wire loads here, as in the threshold bench, so that S1 draws one
+mismatch for each of its eight devices. The same runs print the offset that a sampled replica
+would add: 1.53 mV sigma (sampled=31), for the datasheet's VTH setting.
+
+## 12. Verification and open items
+
+Four planted faults, each a patch applied to a copy (`tests/faults/`), are caught in the CI run:
+the third stage's sleep pull-up left out (sleep_current, 1.7 mA), Cc drawn with eight units in
+schematic and layout (rise_1p, 5.47 ns at ss_1p08_85; and the model's row model_tr, 4.89 ns), a
+dummy finger of S1 with its gate on IN in the layout alone (lvs), and the SAR's bit 5 on the wrong
+comparator polarity (logic_bench, 55 failures). The follower power-down fault is not caught: this
+follower's gate sits at 0 V in sleep with or without the switch, so no figure moves.
+
+The project's own rows hold the blocks' budgets. These are missed and stand in
+`signoff/pending`, each with its figure:
+
+| row | budget | figure | at |
+|---|---|---|---|
+| shifter_noise | <= 50 e- | 198 e- | ff_1p32_85 |
+| bias_lines_tt, bias_lines | 0.1 us at tt, 0.2 us | 0.32 us, 0.47 us | tt, ss_1p08_m20 |
+| dac_range_low, dac_range_high | >= 12.5 mV | 11.43, 11.07 mV | ff_1p32_m20 |
+| preamp_gain_crossing | 6-10 | 5.98 | ff, 85 C, 1.08 V |
+| threshold_time | <= 120 s a sample | 185-254 s | tt |
+
+The bias lines still settle before the reset ends (bias_startup), 31 LSB still cover 4 sigma of
+the raw offset, and the LSB and pole stay in their windows at the crossing.
