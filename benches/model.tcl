@@ -77,16 +77,10 @@ reset
 [comparator_noise]
 destroy all
 
-* noise at AOUT, below and above the split
-noise v(aout) Iin dec 20 1e3 1e7 1
-setplot noise2
-let sig_slow = onoise_total
-print sig_slow
-destroy all
-noise v(aout) Iin dec 20 1e7 3e9 1
-setplot noise2
-let sig_fast = onoise_total
-print sig_fast
+* noise at AOUT, slow and fast
+op
+save all
+[aout_noise]
 destroy all
 
 * comparator balance (lp = ln) against VTH at codes 32, 16, 48, 0 and 63
@@ -165,18 +159,20 @@ set lsb  [expr {([figure $text b48] - [figure $text b16]) / 32.0}]
 set offset [expr {$b32 - $aout0}]
 set range_lo [expr {$b32 - [figure $text b0]}]
 set range_hi [expr {[figure $text b63] - $b32}]
-set sig_slow [figure $text sig_slow]
-set sig_fast [figure $text sig_fast]
+set sig_slow [figure $text sig_slow_v]
+set sig_fast [figure $text sig_fast_v]
+set f_slow   [figure $text slow_corner_hz]
 set tr_transistor [figure $text tr_transistor_ns]
 set gq [figure $text gq_mv_per_ke]
 set sig_cmp [expr {hypot([figure $text cmp_out_v], [figure $text latch_in_v]) / [figure $text gain_pre]}]
 set pi 3.14159265358979
 
-# The slow noise is Rf's, correlated over Rf*Cf; the fast part over the loop's crossover.
+# The slow noise is correlated over its corner's time constant, the fast part over the loop's
+# crossover.
 set beta [expr {$cf / ($cf + $cd + $cin)}]
 set w_c  [expr {$beta * [dict get $p a3] * [dict get $p gm1_cc]}]
 set params [dict merge $p [dict create rf $rf cf $cf cin $cin cd $cd aout0 $aout0 \
-    sig_slow $sig_slow tau_slow [expr {$rf * $cf}] sig_fast $sig_fast tau_fast [expr {1.0 / $w_c}] \
+    sig_slow $sig_slow tau_slow [expr {1.0 / (2 * $pi * $f_slow)}] sig_fast $sig_fast tau_fast [expr {1.0 / $w_c}] \
     sig_cmp $sig_cmp offset $offset lsb $lsb range_lo $range_lo range_hi $range_hi \
     vth $aout0 seed 1]]
 set f [open [file join $dir model.par] w]
@@ -215,8 +211,8 @@ dict for {code q} $codes {
 }
 puts [format "comparator: LSB %.4f mV, offset %.3f mV, range -%.2f / +%.2f mV, own noise %.1f uV at AOUT" \
     [expr {$lsb * 1e3}] [expr {$offset * 1e3}] [expr {$range_lo * 1e3}] [expr {$range_hi * 1e3}] [expr {$sig_cmp * 1e6}]]
-puts [format "noise at AOUT: %.1f uV below 10 MHz, %.1f uV above; G_q %.4f mV/ke-" \
-    [expr {$sig_slow * 1e6}] [expr {$sig_fast * 1e6}] $gq]
+puts [format "noise at AOUT: %.1f uV below 5 MHz (corner %.2f MHz), %.1f uV above; G_q %.4f mV/ke-" \
+    [expr {$sig_slow * 1e6}] [expr {$f_slow / 1e6}] [expr {$sig_fast * 1e6}] $gq]
 puts "gq_mv_per_ke = $gq"
 puts "lsb_mv = [format %.5f [expr {$lsb * 1e3}]]"
 puts "tr_transistor_ns = $tr_transistor"

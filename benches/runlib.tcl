@@ -133,6 +133,25 @@ let latch_in_v = inoise_total
 print latch_in_v"
 }
 
+# .control lines of the channel's noise at AOUT for an AC current into IN (source Iin): the slow
+# part (300 kHz to 5 MHz, Rf's), its half-power corner, and the fast part (5 MHz to 3 GHz).
+proc aout_noise {} {
+    return "noise v(aout) Iin dec 40 300e3 5e6
+let sig_slow_v = onoise_total
+print sig_slow_v
+setplot previous
+let s2 = onoise_spectrum*onoise_spectrum
+let k = 0
+while s2\[k\] > s2\[0\]/2
+  let k = k + 1
+end
+let slow_corner_hz = frequency\[k\]
+print slow_corner_hz
+noise v(aout) Iin dec 20 5e6 3e9
+let sig_fast_v = onoise_total
+print sig_fast_v"
+}
+
 # The core's schematic under other names (core_sch, csa_sch, stage3_sch), with estimated wire
 # loads, for benches that want it beside, or instead of, the drawn core's extraction.
 proc core_schematic {root} {

@@ -114,20 +114,7 @@ alterparam aout_level = \$&v_aout
 reset
 op
 save all
-noise v(aout) Iin dec 40 300e3 5e6
-let sig_slow_v = onoise_total
-print sig_slow_v
-setplot previous
-let s2 = onoise_spectrum*onoise_spectrum
-let k = 0
-while s2\[k\] > s2\[0\]/2
-  let k = k + 1
-end
-let slow_corner_hz = frequency\[k\]
-print slow_corner_hz
-noise v(aout) Iin dec 20 5e6 3e9
-let sig_fast_v = onoise_total
-print sig_fast_v
+[aout_noise]
 * the comparator alone
 [comparator_noise]
 setplot op1

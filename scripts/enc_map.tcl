@@ -21,12 +21,8 @@ set inputs   {benches/noise.sp benches/drivers.inc blocks layout signoff/nuthatc
 # ---------------------------------------------------------------------------
 # Run provenance
 # ---------------------------------------------------------------------------
-set commit [exec git rev-parse --short HEAD]
-set date   [clock format [clock seconds] -format %Y-%m-%d]
-set dirty  {}
-foreach line [split [exec git status --porcelain --untracked-files=no -- {*}$inputs] \n] {
-    if {[string trim $line] ne ""} { lappend dirty [lindex $line end] }
-}
+source [file join $root scripts provenance.tcl]
+lassign [provenance $inputs] commit date dirty
 set tag    "$commit[expr {[llength $dirty] ? { (modified)} : {}}]"
 
 # ---------------------------------------------------------------------------

@@ -20,12 +20,8 @@ set inputs   {benches blocks layout rtl signoff/nuthatch.toml signoff/nuthatch.l
 # ---------------------------------------------------------------------------
 # Provenance
 # ---------------------------------------------------------------------------
-set commit [exec git rev-parse --short HEAD]
-set date   [clock format [clock seconds] -format %Y-%m-%d]
-set dirty  {}
-foreach line [split [exec git status --porcelain --untracked-files=no -- {*}$inputs] \n] {
-    if {[string trim $line] ne ""} { lappend dirty [lindex $line end] }
-}
+source [file join $root scripts provenance.tcl]
+lassign [provenance $inputs] commit date dirty
 set stamp "commit $commit[expr {[llength $dirty] ? { (modified)} : {}}], $date"
 
 proc slurp {path} { set f [open $path]; set text [read $f]; close $f; return $text }

@@ -40,7 +40,49 @@ benches are in `benches/`; the core's layout script is `layout/core.tcl`; the lo
 is `flow/flow.tcl`. In the benches every digital input reaches the channel
 through a kit standard cell (`benches/drivers.inc`), and VTH through 1 kOhm and 1 pF.
 
-RESULTS
+## 2. Results
+
+Every row of the specification, from the CI run of `make test` on a clean clone (`bash .ci/run`
+at commit COMMIT, DATE: CITIME minutes on 8 cores). The corners are tt, ss_1p08_m20, ss_1p08_85,
+ff_1p32_m20 and ff_1p32_85. The core is simulated from its extraction (Magic's, C only, parallel
+fingers merged: `layout/extract.tcl`) in the rise, noise, wake, power and model benches; the
+other blocks are not drawn, so signoff says "on the schematic". `doc/datasheet.md` gives the
+margins, the sources and the runs.
+
+| row | limit | worst figure | at | status |
+|---|---|---|---|---|
+| rise_1p: 10-90% rise at AOUT, 1 pF, code 0, core extracted | <= 4 ns | RISE1 | ss_1p08_85 | met |
+| rise_5p: 10-90% rise at AOUT, 5 pF, code 7 | <= 10 ns | RISE5 | ss_1p08_85 | met |
+| phase_margin: every Cd 1-5 pF at its code, and the reset state | >= 45 deg | PM | ff_1p32_85 | met |
+| enc_1p: ENC at 1 pF, code 0, 20 ns CR-RC, core extracted | <= 500 e- | ENC | ff_1p32_85 | met |
+| enc_1p_stretch | <= 250 e- | ENCS | ff_1p32_85 | missed (stretch) |
+| wake: enable to calibrated and ready (1 pF and 5 pF, worse) | <= 2 us | WAKE | ss_1p08_m20 | met |
+| wake_stretch | <= 1 us | WAKES | every corner | missed (stretch) |
+| hit_15k, job_tt: a 15 ke- pulse after READY gives a hit | >= 1 | 1 | every corner | met |
+| false_hits: no hit between READY and the pulse | 0 | 0 | every corner | met |
+| bias_startup: every line within 1 % before the reset is released | 1 | 1 | every corner | met |
+| dispersion: threshold after calibration, sigma of 24 samples | <= 400 e- | DISP | tt | met |
+| dispersion_raw: before calibration (code 32), printed | none | DISPR | tt | printed |
+| active_power, after READY, trim at code 32 | <= 6 mW | ACT | tt | met |
+| sleep_current, CLK running, clock gate included | <= 5 uA | SLEEP | ff_1p32_85 | met |
+| model_rise: the model's rise against the transistors', 1 pF | <= 15 % | MODEL | ss_1p08_m20 | met (model) |
+| logic_bench: failures of the self-checking bench | 0 | 0 | RTL | met |
+| logic_reset: unknown outputs after reset and in sleep | 0 | 0 | RTL | met |
+| flow_violations: routing and antenna | 0 | 0 | stock ORFS flow | met |
+| flow_setup, flow_hold: worst slack, slow and fast, 5 % derate | >= 0 ns | SETUP, HOLD | slow, fast | met |
+
+The drawn core's own configuration, from the same run, is signed off (SIGNOFF PASS): zero DRC
+errors in the kit's KLayout deck, 63 devices matched by netgen, an area of 163.0 x 112.6 um
+(18357 um2), and its CSAOUT rise at 1 pF, code 0, of at most 2.49 ns (row csaout_rise,
+<= 3.5 ns). In the channel's configuration four planted faults are caught (the third stage's
+sleep pull-up left out, by sleep_current; Cc drawn with eight units, by rise_1p and by the model's
+row model_tr; the SAR's bit 5 on the wrong polarity, by logic_bench; and, in the core's
+configuration, a dummy finger with its gate on IN, by lvs). The follower power-down fault is not
+caught, since this follower draws nothing in sleep with or without that switch. The verdict is
+SIGNOFF OPEN: what fails is in `signoff/pending`, namely that fault and the project's own rows on
+the blocks' budgets that are missed (the shifter's noise share, the bias lines' settling time,
+the DAC's range at the fast corners, the preamplifier's gain at one crossing, and the threshold
+bench's run time a sample).
 
 ## 3. Core layout
 
