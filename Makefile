@@ -92,8 +92,9 @@ model-check: build/layout/core.gds
 # bench's 24 transistor samples at tt (those of the sign-off run in RUN, or a run now),
 # beside those samples' own figures (doc/dispersion_model.md).
 RUN ?= build/signoff/nuthatch
+RUN_NAME ?= the signoff run in $(RUN)
 dispersion-model: build/layout/core.gds
-	tclsh scripts/dispersion_model.tcl $(RUN)
+	tclsh scripts/dispersion_model.tcl $(RUN) "$(RUN_NAME)"
 
 # Known answers for the project's own measurement code (tcltest).
 unit:

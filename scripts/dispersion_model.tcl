@@ -30,11 +30,11 @@ proc stats {values} {
 # ---------------------------------------------------------------------------
 # Transistor samples: the threshold bench's 24 at tt
 # ---------------------------------------------------------------------------
-# From a whole sign-off run's folder (the argument, build/signoff/nuthatch by default) if it
-# holds all 24, else from a run of the bench now.
+# From a whole sign-off run's folder (the first argument, build/signoff/nuthatch by default; the
+# second names that run in the record) if it holds all 24, else from a run of the bench now.
 set run [expr {[llength $argv] ? [lindex $argv 0] : "build/signoff/nuthatch"}]
 set logs [lsort -dictionary [glob -nocomplain $run/spec/threshold/tt_sample_*/command.log]]
-set source_run "the signoff run in $run"
+set source_run [expr {[llength $argv] > 1 ? [lindex $argv 1] : "the signoff run in $run"}]
 if {[llength $logs] != 24} {
     puts "running: signoff sim signoff/nuthatch.toml threshold --corner tt"
     catch {exec signoff sim signoff/nuthatch.toml threshold --corner tt 2>@1} msg
