@@ -43,7 +43,7 @@ through a kit standard cell (`benches/drivers.inc`), and VTH through 1 kOhm and 
 ## 2. Results
 
 Every row of the specification, from the CI run of `make test` on a clean clone (`bash .ci/run`
-at commit COMMIT, DATE: CITIME minutes on 8 cores). The corners are tt, ss_1p08_m20, ss_1p08_85,
+at commit a6eeaae, 2026-12-24: 26.0 minutes on 8 cores). The corners are tt, ss_1p08_m20, ss_1p08_85,
 ff_1p32_m20 and ff_1p32_85. The core is simulated from its extraction (Magic's, C only, parallel
 fingers merged: `layout/extract.tcl`) in the rise, noise, wake, power and model benches; the
 other blocks are not drawn, so signoff says "on the schematic". `doc/datasheet.md` gives the
@@ -51,25 +51,25 @@ margins, the sources and the runs.
 
 | row | limit | worst figure | at | status |
 |---|---|---|---|---|
-| rise_1p: 10-90% rise at AOUT, 1 pF, code 0, core extracted | <= 4 ns | RISE1 | ss_1p08_85 | met |
-| rise_5p: 10-90% rise at AOUT, 5 pF, code 7 | <= 10 ns | RISE5 | ss_1p08_85 | met |
-| phase_margin: every Cd 1-5 pF at its code, and the reset state | >= 45 deg | PM | ff_1p32_85 | met |
-| enc_1p: ENC at 1 pF, code 0, 20 ns CR-RC, core extracted | <= 500 e- | ENC | ff_1p32_85 | met |
-| enc_1p_stretch | <= 250 e- | ENCS | ff_1p32_85 | missed (stretch) |
-| wake: enable to calibrated and ready (1 pF and 5 pF, worse) | <= 2 us | WAKE | ss_1p08_m20 | met |
-| wake_stretch | <= 1 us | WAKES | every corner | missed (stretch) |
+| rise_1p: 10-90% rise at AOUT, 1 pF, code 0, core extracted | <= 4 ns | 2.73 ns (2.34 at tt) | ss_1p08_85 | met |
+| rise_5p: 10-90% rise at AOUT, 5 pF, code 7 | <= 10 ns | 4.88 ns (4.15 at tt) | ss_1p08_85 | met |
+| phase_margin: every Cd 1-5 pF at its code, and the reset state | >= 45 deg | 70.8 deg (90 points) | ff_1p32_85 | met |
+| enc_1p: ENC at 1 pF, code 0, 20 ns CR-RC, core extracted | <= 500 e- | 333 e- (293 at tt) | ff_1p32_85 | met |
+| enc_1p_stretch | <= 250 e- | 333 e- (262 at best) | ff_1p32_85 | missed (stretch) |
+| wake: enable to calibrated and ready (1 pF and 5 pF, worse) | <= 2 us | 1.84 us (1.78 at tt) | ss_1p08_m20 | met |
+| wake_stretch | <= 1 us | 1.78 us at best | every corner | missed (stretch) |
 | hit_15k, job_tt: a 15 ke- pulse after READY gives a hit | >= 1 | 1 | every corner | met |
 | false_hits: no hit between READY and the pulse | 0 | 0 | every corner | met |
 | bias_startup: every line within 1 % before the reset is released | 1 | 1 | every corner | met |
-| dispersion: threshold after calibration, sigma of 24 samples | <= 400 e- | DISP | tt | met |
-| dispersion_raw: before calibration (code 32), printed | none | DISPR | tt | printed |
-| active_power, after READY, trim at code 32 | <= 6 mW | ACT | tt | met |
-| sleep_current, CLK running, clock gate included | <= 5 uA | SLEEP | ff_1p32_85 | met |
-| model_rise: the model's rise against the transistors', 1 pF | <= 15 % | MODEL | ss_1p08_m20 | met (model) |
+| dispersion: threshold after calibration, sigma of 24 samples | <= 400 e- | 230 e- (24 of 24 samples) | tt | met |
+| dispersion_raw: before calibration (code 32), printed | none | 4278 e- (raw offset 2.65 mV sigma at AOUT) | tt | printed |
+| active_power, after READY, trim at code 32 | <= 6 mW | 4.29 mW | tt | met |
+| sleep_current, CLK running, clock gate included | <= 5 uA | 2.68 uA (1.25 at tt) | ff_1p32_85 | met |
+| model_rise: the model's rise against the transistors', 1 pF | <= 15 % | 6.4 % (1.1 at best) | ss_1p08_m20 | met (model) |
 | logic_bench: failures of the self-checking bench | 0 | 0 | RTL | met |
 | logic_reset: unknown outputs after reset and in sleep | 0 | 0 | RTL | met |
 | flow_violations: routing and antenna | 0 | 0 | stock ORFS flow | met |
-| flow_setup, flow_hold: worst slack, slow and fast, 5 % derate | >= 0 ns | SETUP, HOLD | slow, fast | met |
+| flow_setup, flow_hold: worst slack, slow and fast, 5 % derate | >= 0 ns | 0.396 ns, 0.067 ns | slow, fast | met |
 
 The drawn core's own configuration, from the same run, is signed off (SIGNOFF PASS): zero DRC
 errors in the kit's KLayout deck, 63 devices matched by netgen, an area of 163.0 x 112.6 um

@@ -14,7 +14,7 @@ the channel sleeps; a wake-up takes at most 2 us from EN to READY.
 
 A hit is electrons, that is conventional current out of IN. CSAOUT and AOUT rise, by G_q = 0.62 mV
 per 1000 electrons at AOUT at tt, and HIT is 1 when AOUT is above VTH plus the trim. The rise
-time at AOUT on a 1 pF pixel is 2.34 ns at tt and at most 2.74 ns over the corners (limit 4 ns).
+time at AOUT on a 1 pF pixel is 2.34 ns at tt and at most 2.73 ns over the corners (limit 4 ns).
 
 The block diagram, the blocks and the layout are in the README. Every figure in this datasheet
 names its bench; the corner figures come from the CI run that section 4 names, the rest from the
@@ -87,14 +87,14 @@ to set once a chip.
 ## 4. Results
 
 The table holds every row of the specification from the CI run of `make test` on a clean clone
-(`bash .ci/run`, commit COMMIT, DATE). Figures are from the transistor benches with the core as
+(`bash .ci/run`, commit a6eeaae, 2026-12-24). Figures are from the transistor benches with the core as
 its C-only extraction (Magic, parallel fingers merged) and the other blocks as schematics, except
 model_rise (the real-number model against transistors) and the logic's rows (RTL and the stock
 flow). Margin is to the limit at the worst corner.
 
 | row | limit | worst figure | at | margin | source |
 |---|---|---|---|---|---|
-| rise_1p: 10-90% rise at AOUT, 1 pF, code 0 | <= 4 ns | 2.74 ns (2.34 at tt) | ss_1p08_85 | 1.26 ns | extracted core |
+| rise_1p: 10-90% rise at AOUT, 1 pF, code 0 | <= 4 ns | 2.73 ns (2.34 at tt) | ss_1p08_85 | 1.27 ns | extracted core |
 | rise_5p: 10-90% rise at AOUT, 5 pF, code 7 | <= 10 ns | 4.88 ns (4.15 at tt) | ss_1p08_85 | 5.1 ns | extracted core |
 | phase_margin: Cd 1-5 pF at each code, and the reset state | >= 45 deg | 70.8 deg (90 points) | ff_1p32_85 | 25.8 deg | core schematic |
 | enc_1p: ENC at 1 pF, code 0, 20 ns CR-RC | <= 500 e- | 333 e- (293 at tt) | ff_1p32_85 | 167 e- | extracted core, .noise |
@@ -104,11 +104,11 @@ flow). Margin is to the limit at the worst corner.
 | hit_15k, job_tt: a 15k e- pulse after READY fires | 1 | 1 | every corner | | transistors with logic |
 | false_hits: none from READY to the pulse | 0 | 0 | every corner | | transistors with logic |
 | bias_startup: lines settled before the reset ends | 1 | 1 | every corner | | transistors with logic |
-| dispersion: threshold after calibration | <= 400 e- | 238 e- (24 samples) | tt | 162 e- | transistors, mismatch |
-| dispersion_raw: before calibration, printed | none | 4251 e- | tt | | transistors, mismatch |
+| dispersion: threshold after calibration | <= 400 e- | 230 e- (24 samples) | tt | 170 e- | transistors, mismatch |
+| dispersion_raw: before calibration, printed | none | 4278 e- | tt | | transistors, mismatch |
 | active_power | <= 6 mW | 4.29 mW | tt | 1.71 mW | transistors |
 | sleep_current, CLK running | <= 5 uA | 2.68 uA | ff_1p32_85 | 2.32 uA | transistors, kit clock gate |
-| model_rise: model against transistors, 1 pF | <= 15 % | 6.5 % | ss_1p08_m20 | 8.5 % | model |
+| model_rise: model against transistors, 1 pF | <= 15 % | 6.4 % | ss_1p08_m20 | 8.6 % | model |
 | logic_bench: failures of the self-checking bench | 0 | 0 | | | RTL around the model |
 | logic_reset: unknown outputs in Icarus | 0 | 0 | | | RTL |
 | flow_violations: routing and antenna | 0 | 0 | | | stock ORFS flow |
@@ -181,10 +181,10 @@ transient, and finds each trip point with a servo on dVth:
 
 | figure | value |
 |---|---|
-| raw offset at AOUT, channel against replica | 2.63 mV sigma |
-| threshold dispersion before calibration (code 32) | 4251 e- rms |
-| threshold dispersion after calibration | 238 e- rms |
-| calibrated trip point from balance | 0.35 LSB rms (none beyond 1 LSB) |
+| raw offset at AOUT, channel against replica | 2.65 mV sigma |
+| threshold dispersion before calibration (code 32) | 4278 e- rms |
+| threshold dispersion after calibration | 230 e- rms |
+| calibrated trip point from balance | 0.34 LSB rms (none beyond 1 LSB) |
 | LSB at AOUT | 0.405 mV (0.386-0.427 over the samples) |
 | noise at AOUT: below and above 5 MHz, comparator | 165, 192, 363 uV rms |
 
@@ -192,7 +192,16 @@ The model (section 10) extends the record. `make dispersion-model` draws 1000 ch
 offsets from the 24 samples' mean and sigma and runs each one's wake-up with its own noise
 seed (doc/dispersion_model.md, where the run is named):
 
-MODEL_DISPERSION
+| figure | 24 transistor samples | 1000 model channels |
+|---|---|---|
+| threshold dispersion before calibration (e- rms) | 4278 | 4242 |
+| threshold dispersion after calibration (e- rms) | 230 | 261 |
+
+The model's calibrated error has a sigma of 0.40 LSB (0.34 LSB rms in the transistor samples)
+and a mean of +0.15 LSB. The vote rounds its estimate half up, and a shift common to every
+channel is taken up by dVth. Every model channel reached READY inside the
+DAC's range. One of the 24 transistor samples was run again with reltol 1e-3 after a solver stall
+at a decision (named on its line in the run).
 
 ## 9. Power and area
 
@@ -237,8 +246,8 @@ and DAC are not drawn yet.
 The model bench (`benches/model.tcl`) measures every parameter at the run's corner from the
 transistors, with the core extracted: the open-loop transfers x2/in (Miller pair) and CSAOUT/x2
 (third stage) for each code from one AC analysis with the loop closed, Rf, Cf and Cin from the
-input node, the follower's gain and pole, the noise at AOUT below and above 10 MHz, the
-comparator's LSB, range and own noise. At tt, 1 pF:
+input node, the follower's gain and pole, the noise at AOUT below and above 5 MHz with the slow
+part's corner, the comparator's LSB, range and own noise. At tt, 1 pF (`make model-check` on commit b491c55):
 
 | code | A3 | CSAOUT pole (MHz) | gm1/(2 pi Cc) (MHz) |
 |---|---|---|---|
@@ -253,16 +262,17 @@ comparator's LSB, range and own noise. At tt, 1 pF:
 
 The other parameters at tt: A12 224, nulling zero 2024 MHz, Rf 550 kOhm, Cf 204.8 fF, Cin
 0.595 pF (beta 0.114 at 1 pF, crossover 122 MHz), follower gain 0.844 with a pole at 773 MHz, LSB
-0.402 mV, range -12.89 / +12.50 mV, comparator noise 362 uV. The model's rise at 1 pF, code 0,
-against the transistors' from the same bench:
+0.402 mV, range -12.89 / +12.50 mV, comparator noise 362 uV, noise at AOUT 165 uV below 5 MHz
+(corner 3.0 MHz) and 194 uV above. The model's rise at 1 pF, code 0, against the transistors'
+from the same bench:
 
 | corner | transistors (ns) | model (ns) | error |
 |---|---|---|---|
-| tt | 2.341 | 2.232 | 4.7 % |
-| ss_1p08_m20 | 2.392 | 2.236 | 6.5 % |
-| ss_1p08_85 | 2.734 | 2.594 | 5.1 % |
-| ff_1p32_m20 | 2.022 | 1.940 | 4.1 % |
-| ff_1p32_85 | 2.402 | 2.373 | 1.2 % |
+| tt | 2.338 | 2.232 | 4.5 % |
+| ss_1p08_m20 | 2.389 | 2.236 | 6.4 % |
+| ss_1p08_85 | 2.733 | 2.594 | 5.1 % |
+| ff_1p32_m20 | 2.019 | 1.940 | 3.9 % |
+| ff_1p32_85 | 2.399 | 2.373 | 1.1 % |
 
 The model reads about 5 % fast: it keeps one pole for each of CSAOUT and the follower, and the
 follower's gain falls faster above 200 MHz than one pole gives.
@@ -410,7 +420,7 @@ would add: 1.53 mV sigma (sampled=31), for the datasheet's VTH setting.
 
 Four planted faults, each a patch applied to a copy (`tests/faults/`), are caught in the CI run:
 the third stage's sleep pull-up left out (sleep_current, 1.7 mA), Cc drawn with eight units in
-schematic and layout (rise_1p, 5.47 ns at ss_1p08_85; and the model's row model_tr, 4.89 ns), a
+schematic and layout (rise_1p, 5.46 ns at ss_1p08_85; and the model's row model_tr, 4.84 ns), a
 dummy finger of S1 with its gate on IN in the layout alone (lvs), and the SAR's bit 5 on the wrong
 comparator polarity (logic_bench, 55 failures). The follower power-down fault is not caught: this
 follower's gate sits at 0 V in sleep with or without the switch, so no figure moves.
@@ -424,7 +434,7 @@ The project's own rows hold the blocks' budgets. These are missed and stand in
 | bias_lines_tt, bias_lines | 0.1 us at tt, 0.2 us | 0.32 us, 0.47 us | tt, ss_1p08_m20 |
 | dac_range_low, dac_range_high | >= 12.5 mV | 11.43, 11.07 mV | ff_1p32_m20 |
 | preamp_gain_crossing | 6-10 | 5.98 | ff, 85 C, 1.08 V |
-| threshold_time | <= 120 s a sample | 185-254 s | tt |
+| threshold_time | <= 120 s a sample | 170-262 s | tt |
 
 The bias lines still settle before the reset ends (bias_startup), 31 LSB still cover 4 sigma of
 the raw offset, and the LSB and pole stay in their windows at the crossing.
