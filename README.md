@@ -43,7 +43,7 @@ through a kit standard cell (`benches/drivers.inc`), and VTH through 1 kOhm and 
 ## 2. Results
 
 Every row of the specification, from the CI run of `make test` on a clean clone (`bash .ci/run`
-at commit a6eeaae, 2026-12-24: 26.0 minutes on 8 cores). The corners are tt, ss_1p08_m20, ss_1p08_85,
+at commit a74943f, 2026-12-24: 24.8 minutes on 8 cores). The corners are tt, ss_1p08_m20, ss_1p08_85,
 ff_1p32_m20 and ff_1p32_85. The core is simulated from its extraction (Magic's, C only, parallel
 fingers merged: `layout/extract.tcl`) in the rise, noise, wake, power and model benches; the
 other blocks are not drawn, so signoff says "on the schematic". `doc/datasheet.md` gives the

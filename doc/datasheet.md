@@ -87,7 +87,7 @@ to set once a chip.
 ## 4. Results
 
 The table holds every row of the specification from the CI run of `make test` on a clean clone
-(`bash .ci/run`, commit a6eeaae, 2026-12-24). Figures are from the transistor benches with the core as
+(`bash .ci/run`, commit a74943f, 2026-12-24). Figures are from the transistor benches with the core as
 its C-only extraction (Magic, parallel fingers merged) and the other blocks as schematics, except
 model_rise (the real-number model against transistors) and the logic's rows (RTL and the stock
 flow). Margin is to the limit at the worst corner.
@@ -212,11 +212,12 @@ simulated from its transistor netlist on that clock, is about 1.4 uA of it: the 
 1.25 uA without the gate (CI run of commit c3bd753).
 
 The logic's own power comes from the stock flow (flow bench, OpenSTA at typ with its default
-activity): 1.53 mW while it calibrates, 0.54 mW of it the clock. After READY a second clock
+activity, every flop clocked as during the calibration): 1.53 mW, 0.54 mW of it the clock. After READY a second clock
 gate stops the sequencer, and only the synchroniser's two flops and the gates see the clock. Its
-leakage at the slow 125 C Liberty is 0.80 uA (0.86 uW): the kit has no Liberty at 85 C, so this
-is the bound that the specification's method gives for the gated flops in sleep, beside the
-channel's 2.68 uA.
+leakage at the slow 125 C Liberty is 0.80 uA (0.86 uW), beside the channel's 2.68 uA. The kit has
+no Liberty at 85 C, so this figure stands for the gated flops in sleep as the architecture asks;
+it is an estimate at ff_1p32_85, not a strict bound, since the fast process leaks more at a lower
+temperature.
 
 The areas are below:
 
@@ -226,8 +227,7 @@ The areas are below:
 | logic, standard cells | 14209 um2 (1150 cells, 78 flops) | flow bench |
 | logic, placed core / die | 23515 / 36493 um2 | flow bench |
 
-The vote's arithmetic is about two thirds of the logic's cells. The shifter, bias, discriminator
-and DAC are not drawn yet.
+The shifter, bias, discriminator and DAC are not drawn yet.
 
 ![core layout](../layout/core.png)
 
@@ -247,7 +247,7 @@ The model bench (`benches/model.tcl`) measures every parameter at the run's corn
 transistors, with the core extracted: the open-loop transfers x2/in (Miller pair) and CSAOUT/x2
 (third stage) for each code from one AC analysis with the loop closed, Rf, Cf and Cin from the
 input node, the follower's gain and pole, the noise at AOUT below and above 5 MHz with the slow
-part's corner, the comparator's LSB, range and own noise. At tt, 1 pF (`make model-check` on commit b491c55):
+part's corner, the comparator's LSB, range and own noise. At tt, 1 pF (CI run of commit a74943f):
 
 | code | A3 | CSAOUT pole (MHz) | gm1/(2 pi Cc) (MHz) |
 |---|---|---|---|
@@ -434,7 +434,7 @@ The project's own rows hold the blocks' budgets. These are missed and stand in
 | bias_lines_tt, bias_lines | 0.1 us at tt, 0.2 us | 0.32 us, 0.47 us | tt, ss_1p08_m20 |
 | dac_range_low, dac_range_high | >= 12.5 mV | 11.43, 11.07 mV | ff_1p32_m20 |
 | preamp_gain_crossing | 6-10 | 5.98 | ff, 85 C, 1.08 V |
-| threshold_time | <= 120 s a sample | 170-262 s | tt |
+| threshold_time | <= 120 s a sample | 159-231 s | tt |
 
 The bias lines still settle before the reset ends (bias_startup), 31 LSB still cover 4 sigma of
 the raw offset, and the LSB and pole stay in their windows at the crossing.
