@@ -11,8 +11,8 @@ XMIN  slp    en     vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
 * Five fingers of the vbls unit (10u/4u, 2 uA each): the shift source copies this device with
 * no mirror stage between, so its current error is the Pelgrom error of two long devices.
 XMP0  iref   ga     vdd    vdd  sg13_lv_pmos w=50u   l=4u   ng=5
-* The gate is driven by a PMOS follower from the drain, because IREF alone charged the ~5 pF
-* of the line's gates in ~800 ns. XMPG carries the follower's 10 uA.
+* The gate is driven by a PMOS follower from the drain, because IREF alone charged the line's
+* gates (several pF) too slowly to settle within the reset. XMPG carries the follower's 10 uA.
 XMPG  ga     ga     vdd    vdd  sg13_lv_pmos w=12.5u l=1u   ng=5
 XMF   vss    iref   ga     ga   sg13_lv_pmos w=20u   l=0.5u ng=4
 XCD   dz     vdd           cap_cmim     w=18u   l=18u
@@ -26,7 +26,7 @@ XMN0  ng     ng     vss    vss  sg13_lv_nmos w=12u   l=6u   ng=4
 
 * vbp diode, five separate units
 XMN1  vbpd   ng     vss    vss  sg13_lv_nmos w=75u   l=6u   ng=25
-* Series switch: the 75 um copy alone leaked 0.32 uA in sleep at ff_1p32_85.
+* Series switch: the 75 um copy alone leaked a large part of the sleep budget at ff_1p32_85.
 XMW1  vbp    en     vbpd   vss  sg13_lv_nmos w=10u   l=0.13u
 XMB1  vbp    vbp    vdd    vdd  sg13_lv_pmos w=4u    l=0.5u
 XMB2  vbp    vbp    vdd    vdd  sg13_lv_pmos w=4u    l=0.5u

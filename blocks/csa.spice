@@ -8,7 +8,8 @@
 * ---------------------------------------------------------------------------
 * 1.5 mA in moderate inversion: gm1 ~20 mS at a VGS low enough for the DC window [R4].
 * Eight separate devices of four fingers, not one: the kit draws L once per instance (2 nm), and
-* at l=0.15u eight draws bring VGS1's spread from 2.2 mV (one device, l=0.13u) to 0.94 mV.
+* at l=0.15u eight draws bring VGS1's spread from 2.2 mV (one device, l=0.13u) to 0.94 mV
+* (offset bench, core sampled, tt, 24 samples).
 XM1A  x1    in    vss   vss  sg13_lv_nmos w=20u  l=0.15u ng=4
 XM1B  x1    in    vss   vss  sg13_lv_nmos w=20u  l=0.15u ng=4
 XM1C  x1    in    vss   vss  sg13_lv_nmos w=20u  l=0.15u ng=4

@@ -10,7 +10,7 @@
 * ---------------------------------------------------------------------------
 * wide, so that gm3 >> 1/Rg and A3 ~ R_L3 / Rg
 XM1   csaout x2   s3    vdd  sg13_lv_pmos w=120u l=0.13u ng=24
-* R_L3 ~0.65 kOhm: CSAOUT pole >= 700 MHz, I3 = V(CSAOUT) / R_L3 [R1]
+* R_L3 ~0.65 kOhm: a low resistance for the CSAOUT pole, I3 = V(CSAOUT) / R_L3 [R1]
 XRL   csaout vss  vss        rppd         w=4u   l=9.6u  b=0
 
 * ---------------------------------------------------------------------------

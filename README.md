@@ -61,7 +61,7 @@ margins, the sources and the runs.
 | hit_15k, job_tt: a 15 ke- pulse after READY gives a hit | >= 1 | 1 | every corner | met |
 | false_hits: no hit between READY and the pulse | 0 | 0 | every corner | met |
 | bias_startup: every line within 1 % before the reset is released | 1 | 1 | every corner | met |
-| dispersion: threshold after calibration, sigma of 24 samples | <= 400 e- | 230 e- (24 of 24 samples) | tt | met |
+| dispersion: threshold after calibration, sigma of 24 samples | <= 400 e- | 230 e- (24 of 24 samples, one run again after a solver stall) | tt | met |
 | dispersion_raw: before calibration (code 32), printed | none | 4278 e- (raw offset 2.65 mV sigma at AOUT) | tt | printed |
 | active_power, after READY, trim at code 32 | <= 6 mW | 4.29 mW | tt | met |
 | sleep_current, CLK running, clock gate included | <= 5 uA | 2.68 uA (1.25 at tt) | ff_1p32_85 | met |
