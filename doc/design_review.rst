@@ -47,14 +47,17 @@ locked rows of the specification that the run judges.
      - serious
      - constant-gm preamplifier tail and DAC units from IREF: the LSB is a current times a
        resistor; voting over the slow noise
-     - threshold bench (LSB and range per sample), disc_dc bench at five corners
+     - threshold bench (LSB and range per sample); disc_dc bench at five corners in the CI run,
+       the project's rows preamp_gain, dac_range_low and dac_range_high (the range is missed at
+       the fast corners, see ``signoff/pending``)
    * - R6
      - Sleep state and wake-up through Rf
      - serious
      - x1 to vss, x2 to vdd, 50 kOhm reset across Rf in sleep and after EN, held until the
        baseline is inside the DAC's range
      - wake bench from the sleep operating point, 1 pF and 5 pF, every corner; stability bench's
-       reset state; CI run, row wake
+       reset state; CI run, rows wake and bias_startup, and the project's rows bias_lines_tt and
+       bias_lines (the lines' 100 ns / 200 ns budget, missed: see ``signoff/pending``)
    * - R7
      - Clocked latch in sleep
      - serious

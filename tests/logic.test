@@ -2,7 +2,7 @@
 # logic.test  Known answers for the logic bench's own measurements
 # ---------------------------------------------------------------------------
 # The .seq cases are sample streams of tb_logic (+dump) on the good RTL, on the SAR
-# polarity fault (logic_bit5), and good streams edited by hand (the others).
+# polarity fault (logic_bit5), and good streams with one planted change each (the others).
 
 package require tcltest
 namespace import tcltest::*

@@ -174,3 +174,13 @@ so and gives no figure.
   sequencer; after READY only the synchroniser's two flops and the gates see the clock. OpenSTA's
   report assumes a running clock, so its figure (1.53 mW, flow bench after the change) is the
   logic's power during the calibration, not after it.
+
+## 18. The model's fault reran a slow bench at every corner, past CI's 30 minutes
+- What: a whole `signoff run` of the channel took 1975 s, the faults 551 s of it: the Miller-units
+  fault reruns the model bench and the rise bench at every corner one after another (signoff run
+  of the tree before commit a6eeaae, not a CI run).
+- Cause: both benches' transients held a 5-10 ps maximum step for 100-150 ns (10k-20k points),
+  and the threshold bench's static run swept its balance points in 2 mV steps.
+- Fix: a 50 ps maximum step (the 10-90% figures moved by under 0.01 ns), fewer AC and DC points
+  in the model bench, 4 mV balance steps (interpolated), shorter servos and wake ramp. The CI run
+  of commit a6eeaae took 26.0 minutes, the faults 213 s.
