@@ -36,10 +36,10 @@ Iref1 iref1 0 10u
 Xb1 iref1 vdd slp1 vbp1 vbls1 vbsf1 vbpre1 vbdac1 vdd 0 bias
 
 * shifters
-Xs00 cs a00 vbls0 vbsf0 vdd 0 shifter_nm
-Xs11 cs a11 vbls1 vbsf1 vdd 0 shifter
-Xs10 cs a10 vbls1 vbsf1 vdd 0 shifter_nm
-Xs01 cs a01 vbls0 vbsf0 vdd 0 shifter
+Xs00 cs a00 vbls0 vbsf0 z slp0 vdd 0 shifter_nm
+Xs11 cs a11 vbls1 vbsf1 z slp1 vdd 0 shifter
+Xs10 cs a10 vbls1 vbsf1 z slp1 vdd 0 shifter_nm
+Xs01 cs a01 vbls0 vbsf0 z slp0 vdd 0 shifter
 
 * line readers: S1's load (60 units, drain 0.9 V), DAC unit, preamp unit
 Vx1 x1 0 0.9

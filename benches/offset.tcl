@@ -42,7 +42,7 @@ $code32
 * channel
 Xbias iref vdd slp vbp vbls vbsf vbpre vbdac vdd 0 $cell(bias)
 Xcore in csaout z z z vbp z slp vdd 0 $cell(core)
-Xshf  csaout aout vbls vbsf vdd 0 $cell(shifter)
+Xshf  csaout aout vbls vbsf z slp vdd 0 $cell(shifter)
 Xdisc aout vth z vdd op on hit vbpre vdd 0 $cell(disc)
 Xdac  d0 d1 d2 d3 d4 d5 op on vbdac vdd 0 $cell(dac)
 Cd    in 0 1p
@@ -52,7 +52,7 @@ Vddr  vddr 0 {vdd}
 Irefr irefr 0 10u
 Xrb   irefr vddr slpr vbpr vblsr vbsfr vbprer vbdacr vddr 0 bias_nm
 Xrc   inr csaoutr z z z vbpr z slpr vddr 0 core_sch_nm
-Xrs   csaoutr aoutr vblsr vbsfr vddr 0 shifter_nm
+Xrs   csaoutr aoutr vblsr vbsfr z slpr vddr 0 shifter_nm
 Cdr   inr 0 1p
 
 * replica with mismatch: what a sampled replica would add
@@ -60,7 +60,7 @@ Vdds  vdds 0 {vdd}
 Irefs irefs 0 10u
 Xsb   irefs vdds slps vbps vblss vbsfs vbpres vbdacs vdds 0 bias
 Xsc   ins csaouts z z z vbps z slps vdds 0 core_sch
-Xss   csaouts aouts vblss vbsfs vdds 0 shifter
+Xss   csaouts aouts vblss vbsfs z slps vdds 0 shifter
 Cds   ins 0 1p
 
 * VTH: the replica's level plus the swept step

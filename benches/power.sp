@@ -30,7 +30,7 @@ Vddr vddr 0 {vdd}
 Irefr irefr 0 10u
 Xrb irefr vddr slpr vbpr vblsr vbsfr vbprer vbdacr vddr 0 bias
 Xrc inr csaoutr rg0 rg1 rg2 vbpr 0 slpr vddr 0 core
-Xrs csaoutr aoutr vblsr vbsfr vddr 0 shifter
+Xrs csaoutr aoutr vblsr vbsfr 0 slpr vddr 0 shifter
 Cdr inr 0 1p
 Cmr aoutr 0 0.5p
 Rlp aoutr vlp 1Meg

@@ -12,7 +12,7 @@ Xb iref vdd slp vbp vbls vbsf vbpre vbdac vdd 0 bias
 Xc in cs0 z z z vbp z slp vdd 0 core
 Ecs csx 0 cs0 0 1
 Vac csaout csx DC 0 AC 1
-Xs csaout aout vbls vbsf vdd 0 shifter
+Xs csaout aout vbls vbsf z slp vdd 0 shifter
 Cmon aout 0 0.5p
 * the discriminator's input pair as AOUT's load
 XLA d1 aout vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 mm_ok=0

@@ -38,7 +38,7 @@ Xbias iref vdd slp vbp vbls vbsf vbpre vbdac vdd vss bias
 Cd in vss {cd}
 Xcsa in x2 fbn vbp rst slp vdd vss csa_sch
 Xs3 x2 so rg0 rg1 rg2 slp vdd vss stage3_sch
-Xshf so aout vbls vbsf vdd vss shifter
+Xshf so aout vbls vbsf rst slp vdd vss shifter
 Caout aout vss 0.5p
 Vth vths vss 0.3
 Rth vths vth 1k

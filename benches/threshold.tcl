@@ -40,7 +40,7 @@ if {[catch {latch_pair $cells} pair]} { puts stderr "threshold: $pair"; exit 1 }
 
 set channel "Xbias iref vdd slp vbp vbls vbsf vbpre vbdac vdd 0 bias
 Xcore in csaout rg0 rg1 rg2 vbp rst slp vdd 0 core_sch
-Xshf  csaout aout vbls vbsf vdd 0 shifter
+Xshf  csaout aout vbls vbsf rst slp vdd 0 shifter
 Xdisc aout vth clk pwr op on hit vbpre vdd 0 disc
 Xdac  d0 d1 d2 d3 d4 d5 op on vbdac vdd 0 dac
 Cd    in 0 1p
@@ -50,7 +50,7 @@ set replica "Vddr  vddr 0 {vdd}
 Irefr irefr 0 10u
 Xrb   irefr vddr slpr vbpr vblsr vbsfr vbprer vbdacr vddr 0 bias_nm
 Xrc   inr csaoutr 0 0 0 vbpr 0 slpr vddr 0 core_sch_nm
-Xrs   csaoutr aoutr vblsr vbsfr vddr 0 shifter_nm
+Xrs   csaoutr aoutr vblsr vbsfr 0 slpr vddr 0 shifter_nm
 Cdr   inr 0 1p"
 
 # ---------------------------------------------------------------------------
@@ -79,7 +79,7 @@ Vdds  vdds 0 {vdd}
 Irefs irefs 0 10u
 Xsb   irefs vdds slps vbps vblss vbsfs vbpres vbdacs vdds 0 bias
 Xsc   ins csaouts 0 0 0 vbps 0 slps vdds 0 core_sch
-Xss   csaouts aouts vblss vbsfs vdds 0 shifter
+Xss   csaouts aouts vblss vbsfs 0 slps vdds 0 shifter
 Cds   ins 0 1p
 
 * comparator alone, without mismatch, for its own noise

@@ -131,7 +131,7 @@ Vr1   rg1 0 [expr {(($code >> 1) & 1) ? {{vdd}} : 0}]
 Vr2   rg2 0 [expr {(($code >> 2) & 1) ? {{vdd}} : 0}]
 Xrb   irefr vddr slpr vbpr vblsr vbsfr vbprer vbdacr vddr 0 bias
 Xrc   inr csaoutr rg0 rg1 rg2 vbpr z slpr vddr 0 core
-Xrs   csaoutr aoutr vblsr vbsfr vddr 0 shifter
+Xrs   csaoutr aoutr vblsr vbsfr z slpr vddr 0 shifter
 Cdr   inr 0 ${cd}p
 .control
 op

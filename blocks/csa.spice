@@ -39,7 +39,7 @@ XM4   x2    vbpf  vdd   vdd  sg13_lv_pmos w=96u  l=0.5u  ng=24
 * 3.3 pF and the loads' gates gives ~100 ns. A longer filter lets S1's current drift after the
 * reset, which Cd's charging through Rf multiplies at CSAOUT (x25 at 5 pF). While RST or SLP is
 * high a transmission gate shorts the resistor, so the loads settle with the line.
-XRFL  vbp   vbpf  vss        rppd         w=0.5u   l=39u   b=0
+XRFL  vbp   vbpf  vss        rhigh        w=0.5u   l=72u   b=0
 * four units of 23.45 um: a drawn unit is at most 30 um a side
 XCFL1 vbpf  vdd              cap_cmim     w=23.45u l=23.45u
 XCFL2 vbpf  vdd              cap_cmim     w=23.45u l=23.45u
@@ -48,6 +48,9 @@ XCFL4 vbpf  vdd              cap_cmim     w=23.45u l=23.45u
 * bypass gate
 XMFN  vbp   rsl   vbpf  vss  sg13_lv_nmos w=2u   l=0.13u ng=1
 XMFP  vbp   rslb  vbpf  vdd  sg13_lv_pmos w=4u   l=0.13u ng=1
+* half-size dummies on vbpf take back the gate's channel charge at release
+XMFND vbpf  rslb  vbpf  vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+XMFPD vbpf  rsl   vbpf  vdd  sg13_lv_pmos w=2u   l=0.13u ng=1
 * rsl = rst or slp
 XNO1  rslb  rst   nor1  vdd  sg13_lv_pmos w=1u   l=0.13u
 XNO2  nor1  slp   vdd   vdd  sg13_lv_pmos w=1u   l=0.13u
