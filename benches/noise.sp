@@ -64,16 +64,21 @@ setplot noise2
 let enc_e = onoise_total/tran1.gain_v_per_e
 print op1.cd_pf op1.rg_code tran1.gain_v_per_e onoise_total enc_e
 set filetype=ascii
-write noise2.raw
-* the row's figure only at its point: Cd = 1 pF, Rg code 0
+write noise_aout.raw
+* the rows' figures only at their points: Cd = 1 pF at Rg code 0, 5 pF at code 7
 if (abs(op1.cd_pf - 1) < 1e-6) & (op1.rg_code = 0)
   let enc_1p_e = enc_e
   print enc_1p_e
+end
+if (abs(op1.cd_pf - 5) < 1e-6) & (op1.rg_code = 7)
+  let enc_5p_e = enc_e
+  print enc_5p_e
 end
 noise v(so2) Iin dec 20 1e3 3e9 1
 setplot noise4
 let enc_csaout_e = onoise_total/tran1.gain_csaout_v_per_e
 let shifter_enc_e = sqrt(noise2.enc_e^2 - enc_csaout_e^2)
 print enc_csaout_e shifter_enc_e
+write noise_csaout.raw
 .endc
 .end

@@ -39,12 +39,16 @@ XM4   x2    vbpf  vdd   vdd  sg13_lv_pmos w=96u  l=0.5u  ng=24
 * 3.3 pF and the loads' gates gives ~100 ns. A longer filter lets S1's current drift after the
 * reset, which Cd's charging through Rf multiplies at CSAOUT (x25 at 5 pF). While RST or SLP is
 * high a transmission gate shorts the resistor, so the loads settle with the line.
-XRFL  vbp   vbpf  vss        rhigh        w=0.5u   l=72u   b=0
-* four units of 23.45 um: a drawn unit is at most 30 um a side
+XRFL  vbp   vbpf  vss        rhigh        w=0.5u   l=54u   b=0
+* eight units of 23.45 um: a drawn unit is at most 30 um a side
 XCFL1 vbpf  vdd              cap_cmim     w=23.45u l=23.45u
 XCFL2 vbpf  vdd              cap_cmim     w=23.45u l=23.45u
 XCFL3 vbpf  vdd              cap_cmim     w=23.45u l=23.45u
 XCFL4 vbpf  vdd              cap_cmim     w=23.45u l=23.45u
+XCFL5 vbpf  vdd              cap_cmim     w=23.45u l=23.45u
+XCFL6 vbpf  vdd              cap_cmim     w=23.45u l=23.45u
+XCFL7 vbpf  vdd              cap_cmim     w=23.45u l=23.45u
+XCFL8 vbpf  vdd              cap_cmim     w=23.45u l=23.45u
 * bypass gate
 XMFN  vbp   rsl   vbpf  vss  sg13_lv_nmos w=2u   l=0.13u ng=1
 XMFP  vbp   rslb  vbpf  vdd  sg13_lv_pmos w=4u   l=0.13u ng=1

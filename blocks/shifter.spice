@@ -16,18 +16,18 @@ XR1   lsd    csaout vss         rppd         w=5u    l=108u b=0
 * ---------------------------------------------------------------------------
 * Restore resistor and Cb
 * ---------------------------------------------------------------------------
-* The follower's gate ls takes its DC level from lsd through 1 MOhm and its signal from CSAOUT
-* through Cb, so the shift source's and R1's noise, and vbls's, reach ls through a low-pass at
-* ~20 kHz. The gate is a high-impedance node: nothing but the follower and Cb may touch it.
-XRB   lsd    ls     vss         rhigh        w=0.5u  l=72u  b=0
-* Cb 4.4 pF: Cb/(Cb + C_ls) near 1 [R8], and Cb charges through R1 within the reset
+* The follower's gate ls takes its DC level from lsd through RB and its signal from CSAOUT
+* through Cb, so the shift source's, R1's and vbls's noise reach ls through a low-pass at
+* ~70 kHz. The gate is a high-impedance node: nothing but the follower and Cb may touch it.
+XRB   lsd    ls     vss         rhigh        w=0.5u  l=180u b=0
+* Cb 4.4 pF: Cb/(Cb + C_ls) near 1 [R8], and Cb recharges through R1 within the hold
 XCB   ls     csaout             cap_cmim     w=54u   l=54u
-* Restore bypass: while RST or SLP is high, ls follows lsd at once, so Cb charges through R1
-* and not through RB. Half-size dummies on ls take back the switches' channel charge at release.
-XMBN  lsd    rsl    ls     vss  sg13_lv_nmos w=1u    l=0.13u
-XMBP  lsd    rslb   ls     vdd  sg13_lv_pmos w=4u    l=0.13u
-XMBND ls     rslb   ls     vss  sg13_lv_nmos w=0.5u  l=0.13u
-XMBPD ls     rsl    ls     vdd  sg13_lv_pmos w=2u    l=0.13u
+* Restore bypass: while the hold is on, ls follows lsd at once, so Cb charges through R1 and not
+* through RB. Half-size dummies on ls take back the switches' channel charge at release.
+XMBN  lsd    hold   ls     vss  sg13_lv_nmos w=1u    l=0.13u
+XMBP  lsd    holdb  ls     vdd  sg13_lv_pmos w=4u    l=0.13u
+XMBND ls     holdb  ls     vss  sg13_lv_nmos w=0.5u  l=0.13u
+XMBPD ls     hold   ls     vdd  sg13_lv_pmos w=2u    l=0.13u
 
 * ---------------------------------------------------------------------------
 * Follower
@@ -46,10 +46,10 @@ XM4   nd     vbsf   vdd    vdd  sg13_lv_pmos w=25u   l=1u   ng=10
 XM5   nd     nd     vss    vss  sg13_lv_nmos w=15u   l=4u   ng=3
 * sink line filter: 1 MOhm into the sink's own gate capacitance; bypassed while RST or SLP is high
 XRF   nd     ndf    vss         rhigh        w=0.5u  l=36u  b=0
-XMFN  nd     rsl    ndf    vss  sg13_lv_nmos w=4u    l=0.13u
-XMFP  nd     rslb   ndf    vdd  sg13_lv_pmos w=2u    l=0.13u
-XMFND ndf    rslb   ndf    vss  sg13_lv_nmos w=2u    l=0.13u
-XMFPD ndf    rsl    ndf    vdd  sg13_lv_pmos w=1u    l=0.13u
+XMFN  nd     hold   ndf    vss  sg13_lv_nmos w=4u    l=0.13u
+XMFP  nd     holdb  ndf    vdd  sg13_lv_pmos w=2u    l=0.13u
+XMFND ndf    holdb  ndf    vss  sg13_lv_nmos w=2u    l=0.13u
+XMFPD ndf    hold   ndf    vdd  sg13_lv_pmos w=1u    l=0.13u
 * sink
 XM3   aout   ndf    vss    vss  sg13_lv_nmos w=250u  l=4u   ng=50
 
@@ -63,6 +63,18 @@ XNO3  rslb   rst    vss    vss  sg13_lv_nmos w=0.5u  l=0.13u
 XNO4  rslb   slp    vss    vss  sg13_lv_nmos w=0.5u  l=0.13u
 XIV1  rsl    rslb   vss    vss  sg13_lv_nmos w=0.5u  l=0.13u
 XIV2  rsl    rslb   vdd    vdd  sg13_lv_pmos w=1u    l=0.13u
+* Hold: the bypasses stay on ~250 ns after RST falls. At 5 pF the reset brings CSAOUT back from
+* near VDD only shortly before its release, when Cb has lost most of the shift, and Cb must be
+* recharged through R1 before ls is left on RB. dh is pulled up at once and falls through RD.
+XHP   dh     rslb   vdd    vdd  sg13_lv_pmos w=1u    l=0.13u
+XHN   dh     rslb   hr     vss  sg13_lv_nmos w=0.5u  l=0.13u
+XRD   hr     vss    vss         rhigh        w=0.5u  l=220u b=0
+XCD   dh     vss                cap_cmim     w=13.4u l=13.4u
+* long inverter: dh falls slowly
+XHI1  holdb  dh     vss    vss  sg13_lv_nmos w=0.5u  l=1u
+XHI2  holdb  dh     vdd    vdd  sg13_lv_pmos w=1u    l=1u
+XHI3  hold   holdb  vss    vss  sg13_lv_nmos w=0.5u  l=0.13u
+XHI4  hold   holdb  vdd    vdd  sg13_lv_pmos w=1u    l=0.13u
 
 * wire load
 CW1   ls     vss    10f
