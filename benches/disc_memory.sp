@@ -68,7 +68,7 @@ Bhn      hn    0 V = v(hit)/v(vddc)
 .control
 set noaskquit
 save v(hn)
-tran 0.1n 1120n 0 20p
+tran 0.1n 1120n 0 200p
 linearize v(hn)
 
 * HIT 3 ns before each rising edge, cycles 10 to 110; count its changes

@@ -43,7 +43,7 @@ Bhn      hn    0 V = v(hit)/v(vddc)
 .control
 set noaskquit
 save v(ckn) v(hn) v(hit) i(Vddc) v(vth)
-tran 5p 600n 0 20p
+tran 5p 600n 0 100p
 
 * delays from CLK 50 % to HIT 50 %
 meas tran tc1 when ckn=0.5 rise=11

@@ -66,11 +66,11 @@ print op1.cd_pf op1.rg_code tran1.gain_v_per_e onoise_total enc_e
 set filetype=ascii
 write noise_aout.raw
 * the rows' figures only at their points: Cd = 1 pF at Rg code 0, 5 pF at code 7
-if (abs(op1.cd_pf - 1) < 1e-6) & (op1.rg_code = 0)
+if (abs(op1.cd_pf - 1) < 1e-6) & (abs(op1.rg_code) < 1e-6)
   let enc_1p_e = enc_e
   print enc_1p_e
 end
-if (abs(op1.cd_pf - 5) < 1e-6) & (op1.rg_code = 7)
+if (abs(op1.cd_pf - 5) < 1e-6) & (abs(op1.rg_code - 7) < 1e-6)
   let enc_5p_e = enc_e
   print enc_5p_e
 end

@@ -35,10 +35,11 @@ XM4   x2    vbpf  vdd   vdd  sg13_lv_pmos w=96u  l=0.5u  ng=24
 * ---------------------------------------------------------------------------
 * Load-line filter
 * ---------------------------------------------------------------------------
-* The loads copy the bias line 84 times, so its noise would dominate the ENC; 20 kOhm with
-* 3.3 pF and the loads' gates gives ~100 ns. A longer filter lets S1's current drift after the
-* reset, which Cd's charging through Rf multiplies at CSAOUT (x25 at 5 pF). While RST or SLP is
-* high a transmission gate shorts the resistor, so the loads settle with the line.
+* The loads copy the bias line 84 times, so its noise would dominate the ENC [N1]. rhigh keeps
+* the resistor's own noise current low, and the line's corner sits far below the weighting's
+* band. While RST or SLP is high a transmission gate shorts the resistor, so the loads settle
+* with the line. The filter holds the line's value at the reset's release, so the line must
+* have settled by then: S1's current, and at 5 pF the baseline through Rf, follow any residue.
 XRFL  vbp   vbpf  vss        rhigh        w=0.5u   l=54u   b=0
 * eight units of 23.45 um: a drawn unit is at most 30 um a side
 XCFL1 vbpf  vdd              cap_cmim     w=23.45u l=23.45u

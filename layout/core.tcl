@@ -26,6 +26,8 @@ set switch_w   5
 set switch_nf  16
 set tg_wn      2
 set tg_wp      4
+set half_wn    1
+set half_wp    2
 set inv_wn     0.5
 set inv_wp     1
 
@@ -42,7 +44,7 @@ set rf_l       24.145
 set rr_w       0.5
 set rr_l       13.715
 set rfl_w      0.5
-set rfl_l      13
+set rfl_l      18
 set cf_w       11.5
 set cfl_unit   23.45
 set cc_unit    25.8
@@ -81,6 +83,7 @@ set seg_pitch  1.5
 set tg_x       {39.0 42.0}
 set reset_y    31.5
 set filter_y   18.0
+set half_y     24.5
 set rfl_x      46.0
 set rfl_y      12.0
 
@@ -92,6 +95,9 @@ set cfl_x      5.0
 set cc_x       59.0
 set cfl_vdd_x  {14.0 30.0 46.0}
 set cfl_top_x  22.0
+set cfl2_y     113.4
+set cfl2_vdd_x {6.5 29.7 52.9}
+set cfl2_top_x {17.3 42.1}
 set ccbot_x    {66.0 76.0}
 set rz_x       56.0
 
@@ -354,6 +360,22 @@ proc mimblock {name x0 y0 w} {
     rect m6 [expr {$x0 + $pitch - 2.0}] [expr {$y0 + $pitch + $mid - 2.0}] [expr {$x0 + $pitch + 2.0}] [expr {$y0 + $pitch + $mid + 2.0}]
     rect m6 [expr {$x0 + $mid - 2.0}] [expr {$y0 + $pitch - 2.0}] [expr {$x0 + $mid + 2.0}] [expr {$y0 + $pitch + 2.0}]
     set geo($name) [dict create box [list $x0 $y0 [expr {$x0 + 2 * $pitch}] [expr {$y0 + 2 * $pitch}]]]
+}
+
+# A row of units on the same pitch, joined as in a block.
+proc mimrow {name x0 y0 w count} {
+    global geo
+    set pitch [expr {$w + 1.3}]
+    for {set i 0} {$i < $count} {incr i} {
+        device $name$i cap_cmim [expr {$x0 + $i * $pitch}] $y0 w $w l $w
+    }
+    set mid [expr {$pitch / 2.0}]
+    for {set i 1} {$i < $count} {incr i} {
+        set x [expr {$x0 + $i * $pitch}]
+        rect m5 [expr {$x - 0.1}] $y0 $x [expr {$y0 + $pitch - 0.1}]
+        rect m6 [expr {$x - 2.0}] [expr {$y0 + $mid - 2.0}] [expr {$x + 2.0}] [expr {$y0 + $mid + 2.0}]
+    }
+    set geo($name) [dict create box [list $x0 $y0 [expr {$x0 + $count * $pitch}] [expr {$y0 + $pitch}]]]
 }
 
 # Stacked vias from metal to+1 down to metal to.
@@ -698,7 +720,7 @@ tapstrip n $lg1 [expr {$ntap - 0.35}] $lg2 [expr {$ntap + 0.35}]
 rect nwell [expr {$lg1 - 0.5}] [expr {$logic_p - $inv_wp / 2.0 - 1.1}] [expr {$lg2 + 0.5}] [expr {$ntap + 0.75}]
 
 # ---------------------------------------------------------------------------
-# Reset switch (rr to IN) and the load-line filter's switch (vbp to vbpf)
+# Reset switch (rr to IN), the load-line filter's switch (vbp to vbpf) and its dummies
 # ---------------------------------------------------------------------------
 foreach {name y} [list mr $reset_y mf $filter_y] {
     mos ${name}1 sg13_lv_nmos [lindex $tg_x 0] $y $tg_wn $min_l 1 topc 0
@@ -741,7 +763,7 @@ foreach inst {mf1 mf2} {
 rect m1 [expr {$welltap(mf) - 0.13}] $ntap [expr {$welltap(mf) + 0.13}] [expr {$filter_y - 1.2}]
 
 # load-line filter resistor: vbp at the first foot, vbpf at the last top
-serpentine rfl rppd $rfl_x $rfl_y $rfl_w $rfl_l 3 top
+serpentine rfl rhigh $rfl_x $rfl_y $rfl_w $rfl_l 3 top
 head rfl0 bottom 0.15
 head rfl2 top 0.15
 set vbpx [expr {$rfl_x + $rfl_w / 2.0}]
@@ -761,6 +783,34 @@ via 3 [expr {$gate(mr1) - 0.1}] 9.1 [expr {$gate(mr1) + 0.1}] 9.3 0.05
 rect m3 [expr {$gate(mr1) - 0.15}] 9.0 [expr {$gate(mr1) + 0.15}] [expr {[geo mr1 bottom] + 0.08}]
 via 2 [expr {$gate(mr2) - 0.1}] [expr {$logic_p + 1.05}] [expr {$gate(mr2) + 0.1}] [expr {$logic_p + 1.25}] 0
 rect m3 [expr {$gate(mr2) - 0.15}] [expr {$logic_p + 1.0}] [expr {$gate(mr2) + 0.15}] [expr {[geo mr2 bottom] + 0.08}]
+
+# half-size dummies on vbpf, the PMOS in the switch's well
+mos mfd1 sg13_lv_nmos [lindex $tg_x 0] $half_y $half_wn $min_l 1 topc 0
+mos mfd2 sg13_lv_pmos [lindex $tg_x 1] $half_y $half_wp $min_l 1 botc 0
+rect nwell [expr {$welltap(mf) - 0.5}] [expr {$filter_y + $tg_wp / 2.0}] [expr {[lindex [geo mfd2 box] 2] + 0.1}] [expr {$half_y + $half_wp / 2.0 + 0.7}]
+
+# Each dummy's gate crosses to the other lane on a metal2 jog, rslb to the NMOS and rsl
+# to the PMOS: a dummy stands in its own type's column but takes the other switch's gate.
+set rsl  $gate(mf1)
+set rslb $gate(mf2)
+set y [geo mfd1 bottom]
+gateline bottom [expr {$rsl - 0.3}] [expr {$rsl + 0.3}] $y
+rect m2 [expr {$rsl - 0.3}] [expr {$y - 0.22}] [expr {$rslb + 0.3}] [expr {$y + 0.08}]
+via 1 [expr {$rsl - 0.1}] [expr {$y - 0.17}] [expr {$rsl + 0.1}] [expr {$y + 0.03}] 0 0
+via 2 [expr {$rslb - 0.1}] [expr {$y - 0.17}] [expr {$rslb + 0.1}] [expr {$y + 0.03}] 0 0.05
+set y [geo mfd2 top]
+gateline top [expr {$rslb - 0.3}] [expr {$rslb + 0.3}] $y
+rect m2 [expr {$rsl - 0.3}] [expr {$y - 0.08}] [expr {$rslb + 0.3}] [expr {$y + 0.22}]
+via 1 [expr {$rslb - 0.1}] [expr {$y - 0.03}] [expr {$rslb + 0.1}] [expr {$y + 0.17}] 0 0
+via 2 [expr {$rsl - 0.1}] [expr {$y - 0.03}] [expr {$rsl + 0.1}] [expr {$y + 0.17}] 0 0.05
+
+# both columns of both dummies on one metal2 bar to vbpf
+foreach inst {mfd1 mfd2} {
+    foreach x [geo $inst cols] {
+        via 1 [expr {$x - 0.1}] [expr {$half_y - 0.1}] [expr {$x + 0.1}] [expr {$half_y + 0.1}] 0 0
+    }
+}
+rect m2 [expr {[lindex [geo mfd1 cols] 0] - 0.15}] [expr {$half_y - 0.15}] [expr {$vbpfx + 0.2}] [expr {$half_y + 0.15}]
 
 # ---------------------------------------------------------------------------
 # CSAOUT: S3's drains and RL on a metal4 bus, down to the feedback rail
@@ -866,10 +916,23 @@ foreach x [list $slpx [input_down nb 0] $xs] {
 }
 
 # ---------------------------------------------------------------------------
-# MIM blocks: 2 x 2 units, bottom plates abutted, top plates strapped on TopMetal1
+# MIM blocks: 2 x 2 units and a row of four, bottom plates abutted, top plates on TopMetal1
 # ---------------------------------------------------------------------------
 mimblock cfl $cfl_x $mim_y $cfl_unit
 mimblock cc $cc_x $mim_y $cc_unit
+
+# The filter's other four units stand in a row over both blocks, not right of Cc:
+# tests/faults/miller_units.patch draws its second Cc block there.
+mimrow cfl2 $cfl_x $cfl2_y $cfl_unit 4
+
+# row to the filter's block: bottom plates on metal5, top plates on TopMetal1
+set y1 [lindex [geo cfl box] 3]
+foreach x $cfl2_vdd_x {
+    rect m5 [expr {$x - 1.0}] [expr {$y1 - 0.6}] [expr {$x + 1.0}] [expr {$cfl2_y + 0.6}]
+}
+foreach x $cfl2_top_x {
+    rect m6 [expr {$x - 2.0}] [expr {$y1 - 4.0}] [expr {$x + 2.0}] [expr {$cfl2_y + 4.0}]
+}
 
 # load-line filter: bottom plate on the well taps (vdd), top plate on the loads' upper gate line
 foreach x $cfl_vdd_x {

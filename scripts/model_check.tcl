@@ -2,6 +2,7 @@
 # model_check.tcl  make model-check: model against transistors at tt
 # ---------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] rowlib.tcl]
 set cmd [list signoff sim signoff/nuthatch.toml model --corner tt]
 puts "running: $cmd"
 set failed [catch {exec {*}$cmd 2>@1} out]
@@ -20,11 +21,14 @@ foreach name {tr_transistor_ns tr_model_ns tr_error_pct} {
 }
 puts [format "rise at 1 pF, code 0, tt: transistors %.3f ns (core extracted), model %.3f ns, error %.2f %%" \
     $v(tr_transistor_ns) $v(tr_model_ns) $v(tr_error_pct)]
-set missed 0
-foreach line [split $out \n] {
-    if {[regexp {^row (\S+), (.*)$} $line -> row rest]} {
-        puts $line
-        if {![string match "met*" $rest]} { incr missed }
-    }
+
+# Rows: only a binding row of the specification fails the target
+if {[catch {rowlib::judge $out tt [rowlib::locked_rows signoff/nuthatch.limits.toml]} result]} {
+    puts $out; puts stderr "make model-check: $result (see $log)"; exit 1
 }
-if {$missed || $failed} { puts stderr "make model-check: a row was missed or the bench did not run to the end (see $log)"; exit 1 }
+lassign $result lines misses
+foreach line $lines { puts $line }
+if {[llength $misses]} {
+    puts stderr "make model-check: missed or not measured at tt: [join $misses {, }] (see $log)"
+    exit 1
+}

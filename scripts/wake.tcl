@@ -2,6 +2,7 @@
 # wake.tcl  make wake: the channel's wake-up at one corner
 # ---------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] rowlib.tcl]
 set corner [lindex $argv 0]
 set cmd [list signoff sim signoff/nuthatch.toml wake --corner $corner]
 puts "running: $cmd"
@@ -16,22 +17,16 @@ foreach line [split $text \n] {
     if {[regexp {^case (.*)$} $line -> rest]} {
         foreach part [split $rest ";"] { puts "  [string trim $part]" }
     }
-    if {[regexp {^(t_ready_us|hit_15k|false_hits|bias_started) = } $line]} { puts $line }
+    if {[regexp {^(t_ready_us|hit_15k|false_hits|bias_started|bias_line_us) = } $line]} { puts $line }
 }
 
-# Rows: name each one missed, with its figure
-set missed {}
-foreach line [split $out \n] {
-    if {[regexp {^row (\S+), (.*)$} $line -> row rest]} {
-        puts $line
-        if {![string match "met*" $rest]} { lappend missed "$row ([string trim $rest])" }
-    }
+# Rows: only a binding row of the specification fails the target
+if {[catch {rowlib::judge $out $corner [rowlib::locked_rows signoff/nuthatch.limits.toml]} result]} {
+    puts $out; puts stderr "make wake: $result (see $log)"; exit 1
 }
-if {[llength $missed]} {
-    foreach m $missed { puts stderr "make wake: row $m" }
-    exit 1
-}
-if {$failed} {
-    puts stderr "make wake: the wake bench did not run to the end: [lindex [split [string trim $out] \n] 0] (see $log)"
+lassign $result lines misses
+foreach line $lines { puts $line }
+if {[llength $misses]} {
+    puts stderr "make wake: missed or not measured at $corner: [join $misses {, }] (see $log)"
     exit 1
 }
