@@ -4,8 +4,9 @@ Design review
 1. Review table
 ---------------
 
-The plan was reviewed twice before design work, and the first cut's wake-up was reviewed once
-more. The table below holds every failing case found, its severity, what the design does about
+The plan was reviewed twice before design work, the first cut's wake-up was reviewed once more,
+and the second release's plan once (S1-S5, M1-M3, N1, N2). The table below holds every
+failing case found, its severity, what the design does about
 it and the bench, test or run that covers it. "CI run" is ``signoff run`` on
 ``signoff/nuthatch.toml`` or ``signoff/core.toml`` as ``make test`` calls it; rows name the
 locked rows of the specification that the run judges.
@@ -41,7 +42,8 @@ locked rows of the specification that the run judges.
      - serious
      - level shift of 0.25-0.35 V through rppd bypassed by Cb; PMOS-input preamplifier and
        latch; current-sourcing DAC
-     - dcwindow bench (``signoff sim ... dcwindow --schematic``, by hand), shifter_dc bench
+     - dcwindow and shifter_dc benches at five corners in the CI run and at the four crossings
+       (``make crossings``, ``doc/crossings.md``)
    * - R5
      - LSB and range only closed at tt
      - serious
@@ -66,8 +68,11 @@ locked rows of the specification that the run judges.
    * - R8
      - Shifter doublet adds a slow tail to the rise
      - serious
-     - Cb over R_ls with Cb/(Cb + C_ls) within 3 % of 1
-     - rise bench prints the rise at CSAOUT beside AOUT; shifter_dc bench prints the ratio
+     - Cb over R_ls with Cb/(Cb + C_ls) within 3 % of 1; since the second release the
+       follower's gate takes its DC level through RB, and the ratio is held against the DC path's
+       gain
+     - rise bench prints the rise at CSAOUT beside AOUT; shifter_dc bench prints the ratio at five
+       corners and at the crossings
    * - R9
      - Replica on the measured supply
      - serious
@@ -77,17 +82,17 @@ locked rows of the specification that the run judges.
      - CI time of the threshold bench
      - serious
      - each sample starts awake; one calibration transient a sample; servo trip points
-     - the threshold bench prints ngspice's analysis time a sample (cpu_s), held by the
-       project's row threshold_time; missed, see ``signoff/pending`` (the logic's whole
-       wake-up runs between the two servos)
+     - the threshold bench prints ngspice's transient iterations a sample, held by the
+       project's row threshold_time, and its analysis time (cpu_s); see S5
    * - R11
      - Shifter noise
      - minor
-     - none met: the shift source copies the IREF device with no mirror stage, for matching,
-       and no line filter, for the start-up, so its noise reaches the shift node
+     - the follower's gate takes the I*R level through a restore resistor RB and the signal
+       through Cb, so the shift source's and its line's noise pass a low-pass far below the
+       weighting's band; the sink's gate line is filtered likewise (second release, N1)
      - noise bench: ENC at AOUT and at CSAOUT through the same shaper, the difference in
-       quadrature (shifter_enc_e), held by the project's row shifter_noise; missed (see
-       ``signoff/pending``), ENC row met
+       quadrature (shifter_enc_e), held by the project's row shifter_noise; the group of the
+       shifter's own devices (shifter_e), held by the row noise_shifter_own
    * - R12
      - Fixed settle count holds tt to the slowest corner
      - minor
@@ -160,14 +165,79 @@ locked rows of the specification that the run judges.
      - CI run of ``signoff/nuthatch.toml`` (core as a leaf with its layout), rows rise_1p and
        enc_1p; ``signoff/core.toml`` (drc, lvs, pex, the extracted core's CSAOUT rise)
 
+   * - S1
+     - Rf's share at the fast hot corner leaves the stretch row no room
+     - serious
+     - ENC budget at 1 pF with Rf at 185-210 e- at ff_1p32_85 and the rest held to a total of
+       245 e-: bias lines filtered at their users (N1), the shifter's own noise cut (R11)
+     - noise bench at every corner on the extracted core: enc_1p_e (rows enc_1p and the stretch
+       row enc_1p_stretch) and the share of each group, Rf's among them (rf_e, rf_pct); CI run;
+       datasheet section 5 gives the table at tt and ff_1p32_85
+   * - S2
+     - A 1 us wake-up against the reset's injection tail
+     - serious
+     - next issue (the fast wake-up)
+     - next issue; the wake bench prints the timeline, and the stretch row wake_stretch stays
+       printed
+   * - S3
+     - DAC range inside the LSB window
+     - serious
+     - a later issue (the DAC's range)
+     - a later issue; until then the disc_dc bench and the project's rows dac_range_low and
+       dac_range_high (``signoff/pending``)
+   * - S4
+     - A weak-inversion PMOS level shifter across temperature
+     - serious
+     - the shift stays I*R (50 uA from the IREF device into an rppd, lsd = CSAOUT + I*R), and
+       the follower's gate takes that level through RB
+     - dcwindow and shifter_dc benches at five corners in the CI run and at the four crossings
+       (``make crossings``, ``doc/crossings.md``)
+   * - S5
+     - CI time on a two-core machine
+     - serious
+     - the run budgeted at 150 CPU-minutes; the threshold sample starts awake with the reset
+       on and takes its raw trip point from the static run; the sample's cost held as a count
+     - the CPU time (user plus system) of the CI run that the README quotes; the project's row
+       threshold_time on ngspice's transient iterations
+   * - M1
+     - Small hits during the vote move the trim
+     - minor
+     - a later issue (a calibration that a hit cannot spoil)
+     - a later issue
+   * - M2
+     - The time-over-threshold counter on the sequencer's clock
+     - minor
+     - a later issue (the test modes)
+     - a later issue
+   * - M3
+     - The DAC has 64 units, not 63
+     - minor
+     - a later issue (the drawn DAC)
+     - a later issue
+   * - N1
+     - The bias block is the largest noise source
+     - serious
+     - a low-pass at each line's user, bypassed while RST or SLP is high: the load line through
+       150 kOhm of rhigh into 6.6 pF; vbls through the shifter's restore resistor into Cb; the
+       sink line through rhigh into the sink's gate. The shifter holds its bypasses ~250 ns
+       past RST, so that Cb recharges after the 5 pF reset has brought CSAOUT back
+     - noise bench's groups at every corner: the project's rows noise_bias_lines (40 e-) and
+       noise_line_filter (30 e-); wake bench, 1 pF and 5 pF, every corner (rows wake, hit_15k,
+       false_hits, bias_startup); datasheet section 5
+   * - N2
+     - Noise hits at the datasheet's threshold
+     - serious
+     - next issue (a quieter comparator)
+     - next issue
+
 2. Notes on the cases
 ---------------------
 
-R11 is left missed on purpose: the shift current is the one quantity whose random error the
-calibration cannot afford, and a filter on its line slowed the start-up past the reset. The
-noise bench now measures the share, and most of it is the shift source's own channel noise (a
-copy of the IREF device at its current density, so in weak inversion) driven into R_ls below the
-Cb corner, not the line's. The ENC row holds with margin; the stretch row does not.
+R11 and N1 were closed together in the second release. As long as the follower's gate sat on
+the I*R node, the shift source's noise current met R_ls in parallel with Cb, and at a fixed
+settling time that noise falls only with a larger Cb. The gate now takes the DC level through
+RB, so the source, R1 and the line reach it through a low-pass; the price is a node that holds its
+value when the bypass opens, so the lines must have settled by then (``doc/failures.md``).
 
 C3 changed after the first cut. A noise-free transient gives the comparator no dither, so the
 vote resolves the balance no finer than 1 LSB, and a trip point up to 1 LSB from balance is the

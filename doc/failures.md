@@ -184,3 +184,65 @@ so and gives no figure.
 - Fix: a 50 ps maximum step (the 10-90% figures moved by under 0.01 ns), fewer AC and DC points
   in the model bench, 4 mV balance steps (interpolated), shorter servos and wake ramp. The CI run
   of commit a6eeaae took 26.0 minutes, the faults 213 s.
+
+## 19. The I*R shifter could not reach its noise budget within the wake-up
+- What: with the bias lines filtered, the shifter's own devices still gave 76 e- of ENC at 1 pF,
+  tt (a scratch noise bench of the shifter alone behind a fixed CSAOUT, not kept); the budget is
+  35 e-.
+- Cause: the shift source's noise current meets R_ls in parallel with Cb. At a fixed settling
+  time R_ls*Cb, which the wake-up bounds, that noise falls only as Cb grows: a fivefold Cb would
+  have been needed.
+- Fix: the follower's gate (ls) takes the I*R level (lsd) through a restore resistor RB and the
+  signal through Cb, so the source, R1 and vbls reach it through a low-pass far below the
+  weighting's band; the shift still tracks I*R [S4]. shifter_enc_e at tt fell from 191 e- to
+  28 e- (noise bench on the schematic at commit 59adfa5).
+
+## 20. Filters that hold their line's value at the reset's release (wake bench)
+- What: with the filters' bypasses on RST or SLP, the wake bench on the schematic at commit
+  59adfa5 missed t_ready at ss_1p08_m20: code 17 (1 pF) and 46 (5 pF), AOUT 6.8 mV above the
+  replica's level after the release, still drifting 0.45 mV a microsecond.
+- Cause: a filter holds what its node had when its bypass opens. The sink line's bypass (a
+  0.5 um NMOS) could not charge the sink's own gate (~9 pF) in time, so the sink's gate sat 10 mV
+  low; the follower's gate sat 1.85 mV below lsd, since Cb was still charging through R1 and
+  the small bypass.
+- Fix: bypasses sized against what they charge (4 um on the sink line, 4 um PMOS on ls),
+  half-size dummies that take back their channel charge at the release, and filter
+  resistances chosen for their leakage (entry 21). The five corners then gave code 32-33
+  (schematic, commit b2fdce8's blocks).
+
+## 21. Gate leakage through a 1 MOhm filter moved the filtered lines
+- What: with 1 MOhm in each filter, the operating point put the loads' filtered line 0.68 mV
+  (tt) and 1.40 mV (ff_1p32_85) above vbp, and the sink's gate 0.63 and 1.73 mV below its
+  reference (scratch operating-point deck of bias, core and shifter, not kept).
+- Cause: the loads' and the sink's gates leak a few tenths of a nA at 1.2 V; since the bypass
+  holds each line at zero offset, that offset builds up after the release with the filter's time
+  constant, while the channel takes data.
+- Fix: 150 kOhm on the load line with eight MIM units instead of four, 100 kOhm on the sink line
+  into its own gate, 500 kOhm as RB (the follower's gates leak less). The noise bench's rows on
+  the filter and the shifter hold the noise that the smaller resistances let through.
+
+## 22. A 5 pF reset that ends just after CSAOUT returns (wake bench)
+- What: 5 pF at ss_1p08_85 and ss_1p08_m20 (schematic, commit 59adfa5 with the fixes of entry
+  20): the follower's gate 3 mV below lsd at the release, drift 0.45-0.59 mV after the vote,
+  t_ready 999.
+- Cause: during the 5 pF reset CSAOUT sits near VDD while IN charges, the shift source leaves
+  saturation and Cb loses most of the shift. The logic releases RST four decisions after the
+  baseline is in range, ~40 ns after CSAOUT returns, before Cb has recharged through R1.
+- Fix: the shifter holds its bypasses past RST (an RC of rhigh and a MIM unit, ~250 ns), so Cb
+  recharges before ls is left on RB. All ten cases then met t_ready with drift under 0.04 mV
+  (wake bench on the schematic, commit b2fdce8's blocks).
+
+## 23. ngspice's per-device noise read wrong with a degenerate input
+- What: a noise run whose input source sat on a node held by an ideal voltage source gave device
+  contributions adding up to five times the total, and 1e11 times with a 1 kOhm input (scratch
+  deck, not kept).
+- Cause: ngspice scales each device's integrated contribution by the input's gain; a gain of
+  zero or near it spoils them while the total stays right.
+- Fix: the noise bench keeps its input current at IN, and the grouping (benches/noiselib.tcl)
+  fails a run whose device contributions do not add up to the total within 5 %.
+
+## 24. A 5 pF row's point not recognised in the noise bench
+- What: the row enc_5p found no figure at Cd = 5 pF, code 7 (noise bench at tt).
+- Cause: the deck compared the operating point's code voltage with 7 exactly, and the solved
+  value is not exactly 7.
+- Fix: both points are compared within 1e-6.
