@@ -1,11 +1,13 @@
 # ---------------------------------------------------------------------------
 # threshold.tcl  Threshold before and after calibration, one sample
 # ---------------------------------------------------------------------------
-# Figures: thr_raw_e, thr_cal_e, raw_offset_mv, replica_offset_mv, cal_error_lsb, lsb_mv.
+# Figures: thr_raw_e, thr_cal_e, raw_offset_mv, replica_offset_mv, cal_error_lsb, lsb_mv,
+# iterations, cpu_s.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set dir $::env(SIGNOFF_DIR)
 source [file join $root benches runlib.tcl]
+source [file join $root benches thresholdlib.tcl]
 logic_setup $root $dir threshold
 cd $dir
 set start [clock milliseconds]
@@ -53,41 +55,14 @@ Xrc   inr csaoutr 0 0 0 vbpr 0 slpr vddr 0 core_sch_nm
 Xrs   csaoutr aoutr vblsr vbsfr 0 slpr vddr 0 shifter_nm
 Cdr   inr 0 1p"
 
+
 # ---------------------------------------------------------------------------
-# Run 1: operating points, noise, LSB and range, charge gain
+# Stimuli
 # ---------------------------------------------------------------------------
-set balance_sweeps ""
-foreach code {0 24 32 40 63} {
-    for {set b 0} {$b < 6} {incr b} {
-        append balance_sweeps "alter Vc$b dc = [expr {($code >> $b) & 1 ? $::env(SIGNOFF_VDD) : 0}]\n"
-    }
-    append balance_sweeps "dc Vdvs -0.04 0.04 0.004\nlet dd = v(xdisc.lp) - v(xdisc.ln)\nmeas dc bal$code when dd=0\nset b$code = \$&bal$code\n"
-}
-set f [open [file join $dir static.sp] w]
-puts $f "threshold, run 1: operating points, noise at AOUT, LSB and range, charge gain
-.include $::env(SIGNOFF_HEADER)
-.include $dir/cells_all.spice
-.include $stdcells
-Vdd vdd 0 {vdd}
-Iref iref 0 10u
-$channel
-Iin in 0 DC 0 AC 1 PULSE(0 24.03u 5n 10p 10p 90p 1)
-$replica
-
-* replica with mismatch, for replica_offset_mv
-Vdds  vdds 0 {vdd}
-Irefs irefs 0 10u
-Xsb   irefs vdds slps vbps vblss vbsfs vbpres vbdacs vdds 0 bias
-Xsc   ins csaouts 0 0 0 vbps 0 slps vdds 0 core_sch
-Xss   csaouts aouts vblss vbsfs 0 slps vdds 0 shifter
-Cds   ins 0 1p
-
-* comparator alone, without mismatch, for its own noise
-[comparator_alone $pair {{aout_level}} vbpre vbdac disc_nm dac_nm]
-.param aout_level = 0.3
-
-.include $root/benches/drivers.inc
-Vclk  clk_src 0 0
+# DAC at code 32; CLK low until a run alters it; VTH from Vvth, a run's replica level
+set drivers [slurp [file join $root benches drivers.inc]]
+set stimuli ".include $root/benches/drivers.inc
+Vclk  clk_src 0 DC 0 PULSE(0 {vdd} 1 50p 50p 10n 20n)
 Vpwr  pwr_src 0 {vdd}
 Vrst  rst_src 0 0
 Vr0   rg0_src 0 0
@@ -99,25 +74,123 @@ Vc2   d2_src 0 0
 Vc3   d3_src 0 0
 Vc4   d4_src 0 0
 Vc5   d5_src 0 {vdd}
+Vdvs  vx 0 0"
+
+# ---------------------------------------------------------------------------
+# Run 1: operating point, the other runs' starting guess
+# ---------------------------------------------------------------------------
+# Without a guess, each operating point of the channel takes hundreds of iterations of gmin
+# stepping, and the other runs have some twenty, so run 1 writes its node voltages as .nodeset
+# lines for them. A nodeset only starts the iteration: the solution is still the circuit's own.
+proc static_deck {title level guess control} {
+    global dir root stdcells channel replica pair stimuli
+    return "threshold, $title
+.include $::env(SIGNOFF_HEADER)
+.include $dir/cells_all.spice
+.include $stdcells
+Vdd vdd 0 {vdd}
+Iref iref 0 10u
+$channel
+Iin in 0 DC 0 AC 1
+$replica
+
+* replica with mismatch, for replica_offset_mv
+Vdds  vdds 0 {vdd}
+Irefs irefs 0 10u
+Xsb   irefs vdds slps vbps vblss vbsfs vbpres vbdacs vdds 0 bias
+Xsc   ins csaouts 0 0 0 vbps 0 slps vdds 0 core_sch
+Xss   csaouts aouts vblss vbsfs 0 slps vdds 0 shifter
+Cds   ins 0 1p
+
+* comparator alone, without mismatch, for its own noise
+[comparator_alone $pair $level vbpre vbdac disc_nm dac_nm]
+
+$stimuli
 * VTH = the replica's AOUT + Vdvs (swept for the balance points)
 Evth  vth_src vx aoutr 0 1
-Vdvs  vx 0 0
+$guess
 .control
 set noaskquit
-op
+$control
+rusage all
+.endc
+.end"
+}
+
+set f [open [file join $dir start.sp] w]
+puts $f [static_deck "run 1: operating point" 0.3 "" "op
+print all > $dir/start_op.txt
+let v_aout = v(aout)
+print v_aout"]
+close $f
+set t0 [ngspice start]
+set v_aout0 [value $t0 v_aout]
+set op0 [slurp [file join $dir start_op.txt]]
+
+# ---------------------------------------------------------------------------
+# Run 2: noise
+# ---------------------------------------------------------------------------
+if {[catch {thresholdlib::nodesets $op0} guess]} { puts stderr "threshold: run 1: $guess"; exit 1 }
+set f [open [file join $dir static.sp] w]
+puts $f [static_deck "run 2: noise at AOUT and of the comparator" $v_aout0 $guess "op
 let v_csaout = v(csaout)
 let v_aout = v(aout)
 let v_rep = v(aoutr)
 let replica_offset_mv = (v(aouts) - v(aoutr))*1e3
 print v_csaout v_aout v_rep replica_offset_mv
-alterparam aout_level = \$&v_aout
-reset
-op
 save all
 [aout_noise]
 * the comparator alone
-[comparator_noise]
-setplot op1
+[comparator_noise]"]
+close $f
+set t1 [ngspice static]
+foreach name {v_csaout v_aout v_rep replica_offset_mv slow_corner_hz sig_slow_v sig_fast_v gain_pre cmp_out_v latch_in_v} {
+    set r1($name) [value $t1 $name]
+}
+if {abs($r1(v_aout) - $v_aout0) > 20e-6} {
+    puts stderr "threshold: run 2's AOUT ($r1(v_aout) V) differs from run 1's ($v_aout0 V): the runs did not draw the same mismatch"
+    exit 1
+}
+
+# ---------------------------------------------------------------------------
+# Run 3: LSB and range, charge gain, raw trip point
+# ---------------------------------------------------------------------------
+# The channel alone, VTH at the replica's level from run 2 + Vdvs. Raw trip point: DAC at code
+# 32, reset on, as the calibration starts; a bisection of clocked decisions over the balance
+# point +- 6.4 mV, in 12.5 uV units.
+set reach     6.4e-3
+set steps     10
+set unit      [expr {2.0 * $reach / (1 << $steps)}]
+
+set balance_sweeps ""
+foreach code {0 24 32 40 63} {
+    for {set b 0} {$b < 6} {incr b} {
+        append balance_sweeps "alter Vc$b dc = [expr {($code >> $b) & 1 ? $::env(SIGNOFF_VDD) : 0}]\n"
+    }
+    append balance_sweeps "dc Vdvs -0.04 0.04 0.004\nlet dd = v(xdisc.lp) - v(xdisc.ln)\nmeas dc bal$code when dd=0\nset b$code = \$&bal$code\n"
+}
+
+set top "Vdd vdd 0 {vdd}
+Iref iref 0 10u
+$channel
+Iin in 0 DC 0 PULSE(0 24.03u 5n 10p 10p 90p 1)
+$stimuli
+Vvth  vth_src vx $r1(v_rep)"
+if {[catch {thresholdlib::nodesets $op0 [thresholdlib::scope "$top\n$drivers"]} guess]} {
+    puts stderr "threshold: run 1: $guess"; exit 1
+}
+set f [open [file join $dir raw.sp] w]
+puts $f "threshold, run 3: LSB and range, charge gain, raw trip point
+.include $::env(SIGNOFF_HEADER)
+.include $dir/cells_all.spice
+.include $stdcells
+$top
+$guess
+.control
+set noaskquit
+op
+let v_aout = v(aout)
+print v_aout
 * balance points: VTH swept about the replica's level at each code, balance where the
 * preamplifier's drains are equal
 $balance_sweeps
@@ -138,111 +211,116 @@ meas tran a0 find v(aout) at=4.9n
 meas tran ap max v(aout) from=5n to=40n
 let gq_mv_per_ke = (ap - a0)*1e3/15
 print gq_mv_per_ke
-* AOUT with the reset on, the state in which run 2 starts (its check of the same mismatch)
+* test charge off; reset on, the state in which run 4 starts (its check of the same mismatch)
+alter @iin\[pulse\] = \[ 0 0 5n 10p 10p 90p 1 \]
 alter Vrst dc = $::env(SIGNOFF_VDD)
 op
 let v_aout_rst = v(aout)
 print v_aout_rst
+* raw trip point
+[thresholdlib::search {$b32} $reach $steps $::env(SIGNOFF_VDD)]
 rusage all
 .endc
 .end"
 close $f
-set t1 [ngspice static]
-foreach name {v_aout_rst v_csaout v_aout v_rep replica_offset_mv slow_corner_hz sig_slow_v sig_fast_v gain_pre cmp_out_v latch_in_v lsb_mv range_lo_mv range_hi_mv bal32_rel_mv gq_mv_per_ke} {
-    set r1($name) [value $t1 $name]
+set t2 [ngspice raw]
+foreach name {v_aout lsb_mv range_lo_mv range_hi_mv bal32_rel_mv gq_mv_per_ke v_aout_rst} {
+    set r1($name) [value $t2 $name]
 }
+if {abs($r1(v_aout) - $v_aout0) > 20e-6} {
+    puts stderr "threshold: run 3's AOUT ($r1(v_aout) V) differs from run 1's ($v_aout0 V): the runs did not draw the same mismatch"
+    exit 1
+}
+if {[catch {thresholdlib::trip $t2 $steps $::env(SIGNOFF_VDD)} index]} {
+    puts stderr "threshold: raw trip point: $index"; exit 1
+}
+set trip_raw [expr {$r1(bal32_rel_mv) + ($index * $unit - $reach) * 1e3}]
 
 # ---------------------------------------------------------------------------
-# Run 2: raw trip point, calibration with noise, calibrated trip point
+# Run 4: calibration with noise, calibrated trip point
 # ---------------------------------------------------------------------------
-# a. logic EN low, DAC at code 32, reset on: a servo on dVth, from run 1's balance, finds the raw
-#    trip point (0.4 mV steps for 10 cycles, 0.1 mV for 10, 0.02 mV for 20; the mean of the last
-#    10 cycles), so it reaches the latch's own offset within 5.4 mV.
-# b. logic EN high: reset, settling, search and vote, with noise on VTH (the comparator sees
-#    AOUT - VTH): the fast part and the comparator's own noise new each cycle, the slow part
-#    (Rf's, a Lorentzian with run 1's corner) as held values through an RC of its time constant.
-# c. 20 ns after READY, noise off: the servo again (0.1 mV steps for 10 cycles, 0.02 mV for 20,
-#    the mean of the last 10),
-#    from the raw trip point moved one LSB a code to the calibrated code.
-set t_cal 450e-9
+# a. logic EN high from the start: the channel starts at its operating point with the reset on,
+#    and the logic runs its whole wake-up: reset, settling, search and vote, with noise on VTH
+#    (the comparator sees AOUT - VTH): the fast part and the comparator's own noise new each
+#    cycle, the slow part (Rf's, a Lorentzian with run 2's corner) as held values through an RC
+#    of its time constant.
+# b. READY: noise off; from 25 ns after it, a successive-approximation servo on dVth, noise-free
+#    as the raw bisection (steps halved each cycle from 0.8 mV to 3 uV), from the raw trip point
+#    moved one LSB a code to the calibrated code.
 set r1(sig_cmp_v) [expr {hypot($r1(cmp_out_v), $r1(latch_in_v)) / $r1(gain_pre)}]
 set tau [expr {1.0 / (2 * 3.14159265 * $r1(slow_corner_hz))}]
 set a [expr {exp(-10e-9 / $tau)}]
 set sig_slow_in [expr {$r1(sig_slow_v) * sqrt((1 + $a) / (1 - $a))}]
 set sig_dec [expr {sqrt($r1(sig_fast_v)**2 + $r1(sig_cmp_v)**2)}]
-set dv0 [expr {$r1(bal32_rel_mv) * 1e-3}]
 
-set logic [slurp [file join $dir logic.inc]]
-set f [open [file join $dir logic.inc] w]
-puts $f [string map {"rst_src pwr_src" "rst_src logic_pwr_idle"} $logic]
-close $f
+# servo steps: current into 1 pF for 10 ns a step, each between two decisions (READY comes just
+# after a falling CLK edge)
+set servo_steps 9
+set servo_first 0.8e-3
+set servo_pwl "0, 0, 25n, 0"
+for {set k 0} {$k < $servo_steps} {incr k} {
+    set i [expr {$servo_first / (1 << $k) * 1e-12 / 10e-9}]
+    append servo_pwl ", [expr {26 + 10 * $k}]n, $i, [expr {35 + 10 * $k}]n, $i"
+}
+append servo_pwl ", [expr {36 + 10 * ($servo_steps - 1)}]n, 0"
+set t_trip [expr {(38 + 10 * ($servo_steps - 1)) * 1e-9}]
 
+set top "Vdd vdd 0 {vdd}
+Iref iref 0 10u
+$channel
+Vclk  clk_src 0 PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
+Vr0   rg0_src 0 0
+Vr1   rg1_src 0 0
+Vr2   rg2_src 0 0
+Ven   en 0 {vdd}
+Vcal  cal_en 0 {vdd}"
+if {[catch {thresholdlib::nodesets $op0 [thresholdlib::scope "$top\n$drivers"]} guess]} {
+    puts stderr "threshold: run 1: $guess"; exit 1
+}
 set f [open [file join $dir cal.sp] w]
-puts $f "threshold, run 2: raw trip point, calibration, calibrated trip point
+puts $f "threshold, run 4: calibration, calibrated trip point
 .include $::env(SIGNOFF_HEADER)
 .include $dir/cells_all.spice
 .include $stdcells
 .include $dir/logic.inc
-Vdd vdd 0 {vdd}
-Iref iref 0 10u
-$channel
+$top
 .include $root/benches/drivers.inc
-Vclk  clk_src 0 PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
-Vpwr  pwr_src 0 {vdd}
-Vr0   rg0_src 0 0
-Vr1   rg1_src 0 0
-Vr2   rg2_src 0 0
-Ven   en 0 PWL(0 0 $t_cal 0 [expr {$t_cal + 100e-12}] {vdd})
-Vcal  cal_en 0 {vdd}
-
-* servo 1 (raw): current into 1 pF for 10 ns a step; 1 GOhm holds the start value
-Vg1   g1 0 PWL(0 0 20n 0 21n 4e-8 120n 4e-8 121n 1e-8 220n 1e-8 221n 2e-9 420n 2e-9 421n 0)
-Bs1   0 vs1 I = v(g1) * (2 * v(hit) / {vdd} - 1)
-Cs1   vs1 0 1p
-Rs1   vs1 vs1i 1e9
-Vs1i  vs1i 0 $dv0
+$guess
 
 * time since READY
 Btr   0 tr I = v(ready) / {vdd}
 Ctr   tr 0 1
 Rtr   tr 0 1e15
 
-* servo 2 (calibrated), from 20 ns after READY
-Bs2   0 vs2 I = pwl(v(tr), 0, 0, 20n, 0, 21n, 1e-8, 120n, 1e-8, 121n, 2e-9, 320n, 2e-9, 321n, 0) * (2 * v(hit) / {vdd} - 1)
+* servo after READY
+Bs2   0 vs2 I = pwl(v(tr), $servo_pwl) * (2 * v(hit) / {vdd} - 1)
 Cs2   vs2 0 1p
 Rs2   vs2 0 1e9
 
-* A 30 uV rms dither, always on: a noise-free latch at balance can stall the solver; averaged over
-* 20 cycles it moves a trip point by ~7 uV. Each trrandom source holds a value for 10 ns (new
-* values at falling CLK edges) and reaches VTH through an RC of 0.3 ns, since a raw step stalls
-* the solver.
-Vdir  dir 0 DC 0 TRRANDOM(2 10n 0 30u 0)
-Rdi   dir di 1k
-Cdi   di 0 0.3p
-Vnfr  nfr 0 DC 0 TRRANDOM(2 10n 0 $sig_dec 0)
+* Each trrandom source holds a value for 10 ns and reaches VTH through an RC of 0.3 ns, since a
+* raw step stalls the solver. New values come 2.5 ns after the falling CLK edge: on the edge
+* itself, where the clock source has a corner too, each step restarted the solver at
+* femtosecond steps.
+Vnfr  nfr 0 DC 0 TRRANDOM(2 10n 2.5n $sig_dec 0)
 Rnf   nfr nf 1k
 Cnf   nf 0 0.3p
-Vnsr  nsr 0 DC 0 TRRANDOM(2 10n 0 $sig_slow_in 0)
+Vnsr  nsr 0 DC 0 TRRANDOM(2 10n 2.5n $sig_slow_in 0)
 Rns   nsr ns 100k
 Cns   ns 0 [expr {$tau / 1e5}]
 
-* servo 2 works about servo 1's trip point moved one LSB a code to the calibrated code
-Vga   ga 0 PWL(0 1 [expr {$t_cal - 1e-9}] 1 $t_cal 0)
-Bcs   cs2 0 V = v(vs1) + ((v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5)) / {vdd} - 32) * $r1(lsb_mv) * 1e-3
-Bvth  vth_src 0 V = $r1(v_rep) + v(di) + v(vs1) * v(ga) + (v(nf) + v(ns)) * (1 - v(ga)) * (1 - v(ready) / {vdd}) + (v(vs2) + v(cs2)) * v(ready) / {vdd}
+* the servo works about the raw trip point moved one LSB a code to the calibrated code
+Bcs   cs2 0 V = [expr {$trip_raw * 1e-3}] + ((v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5)) / {vdd} - 32) * $r1(lsb_mv) * 1e-3
+Bvth  vth_src 0 V = $r1(v_rep) + (v(nf) + v(ns)) * (1 - v(ready) / {vdd}) + (v(vs2) + v(cs2)) * v(ready) / {vdd}
 .control
 set noaskquit
-save v(aout) v(vs1) v(vs2) v(cs2) v(ready) v(tr) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
-stop when v(tr) > 330n
+save v(aout) v(vs2) v(cs2) v(ready) v(tr) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+stop when v(tr) > [expr {$t_trip + 2e-9}]
 tran 10n 5u 0 0.5n
 meas tran v_aout2 find v(aout) at=0
-meas tran trip_raw avg v(vs1) from=320n to=420n
 meas tran t_rdy when v(ready)=0.5 rise=1
-let tfrom = t_rdy + 220n
-let tto = t_rdy + 320n
 let vs2t = v(vs2) + v(cs2)
-meas tran trip_cal avg vs2t from=\$&tfrom to=\$&tto
-let tend = t_rdy + 325n
+let tend = t_rdy + $t_trip
+meas tran trip_cal find vs2t at=\$&tend
 meas tran b0 find v(d0) at=\$&tend
 meas tran b1 find v(d1) at=\$&tend
 meas tran b2 find v(d2) at=\$&tend
@@ -250,57 +328,69 @@ meas tran b3 find v(d3) at=\$&tend
 meas tran b4 find v(d4) at=\$&tend
 meas tran b5 find v(d5) at=\$&tend
 let code = (b0 gt 0.5) + 2*(b1 gt 0.5) + 4*(b2 gt 0.5) + 8*(b3 gt 0.5) + 16*(b4 gt 0.5) + 32*(b5 gt 0.5)
-let trip_raw_mv = trip_raw*1e3
 let trip_cal_mv = trip_cal*1e3
-let t_ready_us = (t_rdy - $t_cal)*1e6
-print trip_raw_mv trip_cal_mv code t_ready_us
+let t_ready_us = t_rdy*1e6
+print trip_cal_mv code t_ready_us
 rusage all
 .endc
 .end"
 close $f
-set t2 [ngspice cal]
+set t3 [ngspice cal]
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
-set v_aout2 [value $t2 v_aout2]
+set v_aout2 [value $t3 v_aout2]
 if {abs($v_aout2 - $r1(v_aout_rst)) > 20e-6} {
-    puts stderr "threshold: run 2's AOUT ($v_aout2 V) differs from run 1's with the reset on ($r1(v_aout_rst) V): the runs did not draw the same mismatch"
+    puts stderr "threshold: run 4's AOUT ($v_aout2 V) differs from run 3's with the reset on ($r1(v_aout_rst) V): the runs did not draw the same mismatch"
     exit 1
 }
-set trip_raw [value $t2 trip_raw_mv]
-set trip_cal [value $t2 trip_cal_mv]
-set code [expr {int([value $t2 code])}]
-set t_ready [value $t2 t_ready_us]
-if {abs($trip_raw - $r1(bal32_rel_mv)) > 5.2} {
-    puts stderr "threshold: the raw servo ended at its reach ([format %.3f $trip_raw] mV against a start of [format %.3f $r1(bal32_rel_mv)] mV)"; exit 1
-}
+set trip_cal [value $t3 trip_cal_mv]
+set code [expr {int([value $t3 code])}]
+set t_ready [value $t3 t_ready_us]
 set cal_start [expr {$trip_raw + ($code - 32) * $r1(lsb_mv)}]
-if {abs($trip_cal - $cal_start) > 1.3} {
+if {abs($trip_cal - $cal_start) > 1.5} {
     puts stderr "threshold: the calibrated servo ended at its reach ([format %.3f $trip_cal] mV against a start of [format %.3f $cal_start] mV)"; exit 1
 }
 set secs [expr {([clock milliseconds] - $start) / 1000.0}]
 
-# ngspice's own analysis time, both runs and any stalled attempt
+# Cost: ngspice's Newton iterations and analysis time, all runs and any stalled attempt. Not the
+# transient iterations: a transient that stops early has them counted twice, and they leave out
+# the operating points. A failed operating point that ngspice replaced by a transient one fails
+# the bench.
+# Stalled attempts that stopped before their rusage line add nothing.
+set iterations 0
 set cpu 0.0
-foreach log [glob -directory $dir static.log cal.log cal_stall*.log static_stall*.log] {
-    if {![regexp -line {^Total analysis time \(seconds\) = (\S+)} [slurp $log] -> t]} {
-        if {[string match *_stall* $log]} continue
-        puts stderr "threshold: no analysis time in [file tail $log]"; exit 1
+foreach name {start static raw cal} {
+    set text [slurp [file join $dir $name.log]]
+    if {[regexp -line {^.*Transient op.*$} $text line]} {
+        puts stderr "threshold: $name.log: '[string trim $line]': an operating point failed"; exit 1
     }
-    set cpu [expr {$cpu + $t}]
+    set logs [lsort [glob -nocomplain -directory $dir ${name}_stall*.log]]
+    lappend logs [file join $dir $name.log]
+    foreach log $logs {
+        set text [slurp $log]
+        if {[string match *_stall* $log] && ![regexp -line {^Total iterations = } $text]} continue
+        if {[catch {
+            set iterations [expr {$iterations + [thresholdlib::count $text {Total iterations}]}]
+            set cpu [expr {$cpu + [thresholdlib::seconds $text {Total analysis time (seconds)}]}]
+        } err]} {
+            puts stderr "threshold: [file tail $log]: $err"; exit 1
+        }
+    }
 }
 set gq $r1(gq_mv_per_ke)
 set thr_raw [expr {(1.6 - $trip_raw) / $gq * 1000.0}]
 set thr_cal [expr {(1.6 - $trip_cal) / $gq * 1000.0}]
 set err_lsb [expr {$trip_cal / $r1(lsb_mv)}]
-puts [format "sample seed %s at %s: CSAOUT %.4f V, AOUT %.4f V, replica %.4f V; G_q %.4f mV/ke-; LSB %.4f mV, range -%.2f / +%.2f mV; noise at AOUT: slow %.1f uV (corner %.2f MHz), fast %.1f uV, comparator %.1f uV rms; raw offset %.3f mV (trip %.3f mV), replica offset %.3f mV; calibrated trip %.3f mV (%.2f LSB) at code %d; READY %.3f us after the logic's EN; %.0f s for both runs (one thread)%s" \
+puts [format "sample seed %s at %s: CSAOUT %.4f V, AOUT %.4f V, replica %.4f V; G_q %.4f mV/ke-; LSB %.4f mV, range -%.2f / +%.2f mV; noise at AOUT: slow %.1f uV (corner %.2f MHz), fast %.1f uV, comparator %.1f uV rms; raw offset %.3f mV (balance %.3f mV), replica offset %.3f mV; calibrated trip %.3f mV (%.2f LSB) at code %d; READY %.3f us after the logic's EN; %d iterations, %.0f s of analysis, %.0f s in all (one thread)%s" \
     $::env(SIGNOFF_SEED) $::env(SIGNOFF_CORNER) $r1(v_csaout) $r1(v_aout) $r1(v_rep) $gq $r1(lsb_mv) \
     $r1(range_lo_mv) $r1(range_hi_mv) [expr {$r1(sig_slow_v) * 1e6}] [expr {$r1(slow_corner_hz) / 1e6}] \
-    [expr {$r1(sig_fast_v) * 1e6}] [expr {$r1(sig_cmp_v) * 1e6}] $r1(bal32_rel_mv) $trip_raw \
-    $r1(replica_offset_mv) $trip_cal $err_lsb $code $t_ready $secs \
+    [expr {$r1(sig_fast_v) * 1e6}] [expr {$r1(sig_cmp_v) * 1e6}] $trip_raw $r1(bal32_rel_mv) \
+    $r1(replica_offset_mv) $trip_cal $err_lsb $code $t_ready $iterations $cpu $secs \
     [expr {[llength $::retried] ? "; run again after a solver stall: [join $::retried {, }]" : ""}]]
 puts "lsb_mv = $r1(lsb_mv)"
+puts "iterations = $iterations"
 puts "cpu_s = [format %.1f $cpu]"
 puts "raw_offset_mv = [format %.4f $trip_raw]"
 puts "replica_offset_mv = [format %.4f $r1(replica_offset_mv)]"
