@@ -2,7 +2,7 @@
 * logic.inc  Calibration logic under d_cosim, with its bridges
 * ---------------------------------------------------------------------------
 * Vectors, first node the most significant bit: in {clk, cal_en, hit, en}, out {rst, pwr, ready,
-* dac[5:0]}. The outputs leave as NAME_src, which benches/drivers.inc buffers into the channel.
+* dac[5:0]}. The outputs leave as NAME_src, which benches/drivers.inc drives into the channel.
 * Needs .param vdd and build/rtl/cal_sar.vvp (make rtl); $ROOT is the project's root.
 *
 * d_cosim drives its outputs low at the operating point, and the logic has no reset until it sees

@@ -13,7 +13,7 @@ Ven en 0 PWL(0 0 300n 0 300.1n {vdd})
 * current, and READY comes 0.6 us sooner
 Vcal cal_en 0 0
 Biref iref 0 I = 10u * v(en) / {vdd}
-Vclk clk_src 0 PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
+Vclk clk_src 0 PULSE(0 {vdd} 5n 80p 80p 4.92n 10n)
 Vr0 rg0_src 0 0
 Vr1 rg1_src 0 0
 Vr2 rg2_src 0 0

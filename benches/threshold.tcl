@@ -62,7 +62,7 @@ Cdr   inr 0 1p"
 # DAC at code 32; CLK low until a run alters it; VTH from Vvth, a run's replica level
 set drivers [slurp [file join $root benches drivers.inc]]
 set stimuli ".include $root/benches/drivers.inc
-Vclk  clk_src 0 DC 0 PULSE(0 {vdd} 1 50p 50p 10n 20n)
+Vclk  clk_src 0 DC 0 PULSE(0 {vdd} 1 80p 80p 10n 20n)
 Vpwr  pwr_src 0 {vdd}
 Vrst  rst_src 0 0
 Vr0   rg0_src 0 0
@@ -268,7 +268,7 @@ set t_trip [expr {(38 + 10 * ($servo_steps - 1)) * 1e-9}]
 set top "Vdd vdd 0 {vdd}
 Iref iref 0 10u
 $channel
-Vclk  clk_src 0 PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
+Vclk  clk_src 0 PULSE(0 {vdd} 5n 80p 80p 4.92n 10n)
 Vr0   rg0_src 0 0
 Vr1   rg1_src 0 0
 Vr2   rg2_src 0 0
@@ -292,8 +292,12 @@ Btr   0 tr I = v(ready) / {vdd}
 Ctr   tr 0 1
 Rtr   tr 0 1e15
 
-* servo after READY
-Bs2   0 vs2 I = pwl(v(tr), $servo_pwl) * (2 * v(hit) / {vdd} - 1)
+* servo after READY, on a copy of HIT through 0.3 ns: with HIT itself, a near-balanced decision
+* flipped the servo's current in the latch's own timestep and stalled the solver (sample 2, tt)
+Ehb   hb 0 hit 0 1
+Rhb   hb hs 1k
+Chs   hs 0 0.3p
+Bs2   0 vs2 I = pwl(v(tr), $servo_pwl) * (2 * v(hs) / {vdd} - 1)
 Cs2   vs2 0 1p
 Rs2   vs2 0 1e9
 

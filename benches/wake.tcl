@@ -12,15 +12,18 @@ logic_setup $root $dir wake
 # ---------------------------------------------------------------------------
 # Timeline and bounds
 # ---------------------------------------------------------------------------
+# The trip ramp comes right after READY's window, and the two pulses after it: the baseline then
+# needs no recovery from the 15 ke- pulse before the ramp, and each case ends 50 ns after it.
 set t_en       100e-9
-set t_small    2100e-9
-set t_big      2300e-9
 set t_settled  2090e-9
-set t_ramp     2900e-9
+set t_ramp     2100e-9
 set ramp_from  -0.7e-3
 set ramp_step  0.04e-3
 set ramp_n     35
-set t_stop     [expr {$t_ramp + ($ramp_n + 1) * 10e-9}]
+set t_ramp_end [expr {$t_ramp + ($ramp_n + 1) * 10e-9}]
+set t_small    2550e-9
+set t_big      2750e-9
+set t_stop     [expr {$t_big + 50e-9}]
 set vote_time  640e-9
 set drift_max  0.1e-3
 set trip_max   0.55e-3
@@ -48,13 +51,14 @@ proc core_include {} {
 }
 
 proc deck {name cd code vrep} {
-    global root dir t_en t_small t_big t_ramp ramp_from ramp_step ramp_n t_stop probes stdcells
+    global root dir t_en t_small t_big t_ramp t_ramp_end ramp_from ramp_step ramp_n t_stop probes stdcells
     set pwl "0 0 [expr {$t_ramp - 1e-12}] 0"
     for {set k 0} {$k <= $ramp_n} {incr k} {
         set t [expr {$t_ramp + $k * 10e-9}]
         set v [expr {$ramp_from + $k * $ramp_step}]
         append pwl " $t $v [expr {$t + 9.9e-9}] $v"
     }
+    append pwl " $t_ramp_end 0"
     set q1 [expr {1500 * 1.602177e-19 / 100e-12}]
     set q2 [expr {15000 * 1.602177e-19 / 100e-12}]
     set probe_lines ""
@@ -81,7 +85,7 @@ Vdd vdd 0 {vdd}
 Ven     en 0 PWL(0 0 $t_en 0 [expr {$t_en + 100e-12}] {vdd})
 Vcal    cal_en 0 {vdd}
 Biref   iref 0 I = 10u * v(en) / {vdd}
-Vclk    clk_src 0 PULSE(0 {vdd} 5n 50p 50p 4.95n 10n)
+Vclk    clk_src 0 PULSE(0 {vdd} 5n 80p 80p 4.92n 10n)
 Vr0     rg0_src 0 [expr {($code & 1) ? {{vdd}} : 0}]
 Vr1     rg1_src 0 [expr {(($code >> 1) & 1) ? {{vdd}} : 0}]
 Vr2     rg2_src 0 [expr {(($code >> 2) & 1) ? {{vdd}} : 0}]
@@ -95,11 +99,12 @@ Cmon    aout 0 0.5p
 
 * bias line probes
 $probe_lines
-* VTH: the replica's low-passed level, +1.6 mV once READY is high, then the ramp.
-* Smooth functions of v(ready) and of a PWL gate, so the solver sees no step.
+* VTH: the replica's low-passed level, +1.6 mV once READY is high, the ramp in place of the
+* 1.6 mV, then +1.6 mV again for the pulses. Smooth functions of v(ready) and of a PWL gate, so
+* the solver sees no step.
 Vlp     vlp 0 $vrep
 Vdv     dv 0 PWL($pwl)
-Vgt     gt 0 PWL(0 1 [expr {$t_ramp - 1e-9}] 1 $t_ramp 0)
+Vgt     gt 0 PWL(0 1 [expr {$t_ramp - 1e-9}] 1 $t_ramp 0 $t_ramp_end 0 [expr {$t_ramp_end + 1e-9}] 1)
 Bvth    vth_src 0 V = v(vlp) + v(dv) + 1.6m * v(ready) / {vdd} * v(gt)
 .control
 set noaskquit
@@ -151,7 +156,7 @@ proc run {name} {
     ngspice_run $dir $name wake
     set f [open [file join $dir $name.dat]]; set lines [split [string trim [read $f]] \n]; close $f
     set rows [lrange $lines 1 end]
-    if {[llength $rows] < 300} { puts stderr "wake: $name.dat has [llength $rows] samples"; exit 1 }
+    if {[llength $rows] < int($::t_stop / 10e-9) - 5} { puts stderr "wake: $name.dat has [llength $rows] samples"; exit 1 }
     return $rows
 }
 
@@ -164,7 +169,7 @@ proc run {name} {
 # left lies more than trip_max from balance (1 LSB at the window's top, 0.45 mV, plus drift_max:
 # without noise the vote resolves no finer than 1 LSB).
 proc analyse {label cd code} {
-    global dir t_en t_big t_settled t_ramp ramp_from ramp_step ramp_n vote_time drift_max trip_max probes
+    global dir t_en t_big t_settled t_ramp t_ramp_end ramp_from ramp_step ramp_n vote_time drift_max trip_max probes
     set vrep [replica ${label}_replica $cd $code]
     deck $label $cd $code $vrep
     set rows [run $label]
@@ -210,16 +215,21 @@ proc analyse {label cd code} {
     }
 
     set k_big [expr {int(round($t_big / 10e-9))}]
+    set k_ramp [expr {int(round($t_ramp / 10e-9))}]
+    set k_after [expr {int(round($t_ramp_end / 10e-9)) + 2}]
     set drift none; set trip none
     if {$t_ready < 0} {
         set t_ready_us 999; set false_hits 999; set hit_15k 0
     } else {
         set t_ready_us [format %.3f [expr {($t_ready - $t_en) * 1e6}]]
-        if {$k_ready + 2 > $k_big} {
+        # false hits: READY to the ramp, and the ramp's end to the 15 ke- pulse (the 1.5 ke- one
+        # included); the ramp moves VTH on purpose
+        if {$k_ready + 2 > $k_ramp} {
             set false_hits 999
         } else {
             set false_hits 0
-            for {set j [expr {$k_ready + 2}]} {$j <= $k_big} {incr j} { incr false_hits [lindex $hit $j] }
+            for {set j [expr {$k_ready + 2}]} {$j <= $k_ramp} {incr j} { incr false_hits [lindex $hit $j] }
+            for {set j $k_after} {$j <= $k_big} {incr j} { incr false_hits [lindex $hit $j] }
         }
         set before [lindex $hit $k_big]
         set after [expr {[lindex $hit $k_big+1] || [lindex $hit $k_big+2] || [lindex $hit $k_big+3]}]
@@ -237,7 +247,6 @@ proc analyse {label cd code} {
 
         # trip point: dVth where HIT's share of the ramp's cycles crosses one half; ramp step j is
         # applied in cycle k_ramp + j and read one cycle later
-        set k_ramp [expr {int(round($t_ramp / 10e-9))}]
         set ones 0
         for {set j 0} {$j <= $ramp_n} {incr j} { incr ones [lindex $hit [expr {$k_ramp + $j + 1}]] }
         if {$ones == 0 || $ones == $ramp_n + 1} {

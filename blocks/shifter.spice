@@ -18,10 +18,12 @@ XR1   lsd    csaout vss         rppd         w=5u    l=108u b=0
 * ---------------------------------------------------------------------------
 * The follower's gate ls takes its DC level from lsd through RB and its signal from CSAOUT
 * through Cb, so the shift source's, R1's and vbls's noise reach ls through a low-pass at
-* ~70 kHz. The gate is a high-impedance node: nothing but the follower and Cb may touch it.
-XRB   lsd    ls     vss         rhigh        w=0.5u  l=180u b=0
-* Cb 4.4 pF: Cb/(Cb + C_ls) near 1 [R8], and Cb recharges through R1 within the hold
-XCB   ls     csaout             cap_cmim     w=54u   l=54u
+* ~25 kHz (RB ~1 MOhm). The gate is a high-impedance node: nothing but the follower and Cb may
+* touch it.
+XRB   lsd    ls     vss         rhigh        w=0.5u  l=360u b=0
+* Cb 6 pF: Cb/(Cb + C_ls) within 3 % of 1 beside the eight follower gates [R8], and Cb
+* recharges through R1 (~35 ns) within the hold
+XCB   ls     csaout             cap_cmim     w=63u   l=63u
 * Restore bypass: while the hold is on, ls follows lsd at once, so Cb charges through R1 and not
 * through RB. Half-size dummies on ls take back the switches' channel charge at release.
 XMBN  lsd    hold   ls     vss  sg13_lv_nmos w=1u    l=0.13u
@@ -32,11 +34,17 @@ XMBPD ls     hold   ls     vdd  sg13_lv_pmos w=2u    l=0.13u
 * ---------------------------------------------------------------------------
 * Follower
 * ---------------------------------------------------------------------------
-* Four separate instances of l=1u average the kit's per-instance L draw.
-XM2A  vdd    ls     aout   vss  sg13_lv_nmos w=15u   l=1u   ng=3
-XM2B  vdd    ls     aout   vss  sg13_lv_nmos w=15u   l=1u   ng=3
-XM2C  vdd    ls     aout   vss  sg13_lv_nmos w=15u   l=1u   ng=3
-XM2D  vdd    ls     aout   vss  sg13_lv_nmos w=15u   l=1u   ng=3
+* 0.65 mA in eight separate instances of l=0.5u, which average the kit's per-instance L draw.
+* The follower's and the sink's channel noise make most of the shifter's own share of ENC, and
+* both fall as the follower's gm rises [R11]: twice the current, and the short L for gm/I.
+XM2A  vdd    ls     aout   vss  sg13_lv_nmos w=15u   l=0.5u ng=3
+XM2B  vdd    ls     aout   vss  sg13_lv_nmos w=15u   l=0.5u ng=3
+XM2C  vdd    ls     aout   vss  sg13_lv_nmos w=15u   l=0.5u ng=3
+XM2D  vdd    ls     aout   vss  sg13_lv_nmos w=15u   l=0.5u ng=3
+XM2E  vdd    ls     aout   vss  sg13_lv_nmos w=15u   l=0.5u ng=3
+XM2F  vdd    ls     aout   vss  sg13_lv_nmos w=15u   l=0.5u ng=3
+XM2G  vdd    ls     aout   vss  sg13_lv_nmos w=15u   l=0.5u ng=3
+XM2H  vdd    ls     aout   vss  sg13_lv_nmos w=15u   l=0.5u ng=3
 
 * ---------------------------------------------------------------------------
 * Sink
@@ -44,14 +52,14 @@ XM2D  vdd    ls     aout   vss  sg13_lv_nmos w=15u   l=1u   ng=3
 * reference: ten vbsf fingers (2.5u/1u, 2 uA each) into a local long NMOS diode
 XM4   nd     vbsf   vdd    vdd  sg13_lv_pmos w=25u   l=1u   ng=10
 XM5   nd     nd     vss    vss  sg13_lv_nmos w=15u   l=4u   ng=3
-* sink line filter: 1 MOhm into the sink's own gate capacitance; bypassed while RST or SLP is high
+* sink line filter: ~110 kOhm into the sink's own gate (~14 pF); bypassed while RST or SLP is high
 XRF   nd     ndf    vss         rhigh        w=0.5u  l=36u  b=0
 XMFN  nd     hold   ndf    vss  sg13_lv_nmos w=4u    l=0.13u
 XMFP  nd     holdb  ndf    vdd  sg13_lv_pmos w=2u    l=0.13u
 XMFND ndf    holdb  ndf    vss  sg13_lv_nmos w=2u    l=0.13u
 XMFPD ndf    hold   ndf    vdd  sg13_lv_pmos w=1u    l=0.13u
-* sink
-XM3   aout   ndf    vss    vss  sg13_lv_nmos w=250u  l=4u   ng=50
+* sink: 33 x XM5, 0.65 mA
+XM3   aout   ndf    vss    vss  sg13_lv_nmos w=500u  l=4u   ng=100
 
 * ---------------------------------------------------------------------------
 * Bypass control

@@ -23,7 +23,7 @@ datasheet.
  Cd   |   PMOS load     |  PMOS load  |    rppd load R_L3  rg[2:0]    |
       |  (filtered line)+--Cc--Rz-----+  (Miller + nulling R, S2 only)|
       |   core = csa + stage3, drawn in layout/core.tcl               v
-      |            shifter: +0.28 V level shift (50 uA x 5.6k) bypassed by Cb 7.4p, NMOS follower
+      |   shifter: +0.28 V shift (50 uA x 5.6k) through RB 1M, Cb 6p, NMOS follower 0.65 mA
       |                                                               |
  VTH (periphery reference, 1k + 1p) ------------------> disc --- AOUT (monitor 0.5 pF)
                                   PMOS-input preamp -> op/on <- dac (6-bit, sources current)
@@ -37,8 +37,9 @@ AOUT > VTH (+ trim). Blocks, one hand-written SPICE subcircuit a file, are in `b
 (`csa`, `stage3`, `core`, `shifter`, `bias`, `disc`, `dac`, `channel`; the Rg code table is
 `blocks/rg_codes.tcl`); the logic is `rtl/cal_sar.sv`; the model is `model/nuthatch.sv`;
 benches are in `benches/`; the core's layout script is `layout/core.tcl`; the logic's flow script
-is `flow/flow.tcl`. In the benches every digital input reaches the channel
-through a kit standard cell (`benches/drivers.inc`), and VTH through 1 kOhm and 1 pF.
+is `flow/flow.tcl`. In the benches every digital input reaches the channel from a source with
+50-80 ps edges through a driver's output resistance, 200 ohm on CLK and 300 ohm on the others
+(`benches/drivers.inc`), and VTH through 1 kOhm and 1 pF.
 
 ## 2. Results
 
@@ -135,6 +136,7 @@ that everything that failed is on the pending list.
 - `doc/enc_map.md`, `doc/dispersion_model.md`, `doc/plots.md`: generated records, each naming its
   generator and run.
 - `doc/crossings.md`: the blocks' shortest benches at the corner crossings.
-- `doc/design_review.rst`: the review table, one row for each case of both reviews of the plan
-  (R1-R17) and of the first cut's review (C1-C5), with the test or run that covers it.
+- `doc/design_review.rst`: the review table, one row for each case of the plan's reviews (R1-R17;
+  S1-S5, M1-M3, N1 and N2 for the second release) and of the first cut's review (C1-C5), with the
+  test or run that covers it.
 - `doc/failures.md`: each design failure met so far, its cause and its fix.

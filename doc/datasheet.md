@@ -52,7 +52,8 @@ sg13g2_lgcp_1). Its ports:
 | `dac[5:0]` | out | trim code to `d5`..`d0` |
 
 In the benches the logic runs under ngspice's d_cosim (`rtl/cal_sar_cosim.sv` gives it one input
-and one output vector), and every digital input of the channel comes through a kit buffer
+and one output vector), and every digital input of the channel comes from a source with 50-80 ps
+edges through a periphery driver's output resistance, 200 ohm on CLK and 300 ohm on the others
 (`benches/drivers.inc`).
 
 ## 3. Operating conditions

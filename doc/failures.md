@@ -246,3 +246,49 @@ so and gives no figure.
 - Cause: the deck compared the operating point's code voltage with 7 exactly, and the solved
   value is not exactly 7.
 - Fix: both points are compared within 1e-6.
+
+## 25. The shifter's own noise over its 35 e- at the hot corners (noise bench)
+- What: the row noise_shifter_own read 31.2-48.4 e- over the five corners, 48.4 e- at
+  ss_1p08_85 (make test run of commit 09c4e98, schematic shifter).
+- Cause: not the shift source any more, but the follower and its sink: at ss_1p08_85 the four
+  follower instances gave 33.8 e- together and the sink 30.3 e- (per-device totals of the same
+  `.noise` run), both as channel noise over the follower's gm (2.7 mS at 0.32 mA, gm/I 8.3).
+- Attempts at ss_1p08_85 (noise bench, scratch copies of the shifter, not kept): twice the
+  current in eight instances, RB 1 MOhm, 41.8 e-; the same with Cb 8.7 pF, 39.1 e-; twice the
+  current at L = 0.5 um, 33.4 e-; that with Cb 8.7 pF, 31.9 e-, not kept, since Cb then
+  recharges through R1 with 47 ns against the 250 ns hold; that with RB and the sink line's
+  resistor doubled, 33.35 e-, not kept for 0.06 e-.
+- Fix: the follower at 0.65 mA in eight l = 0.5 um instances, the sink twice as wide, RB 1 MOhm,
+  and Cb from 4.4 to 6 pF, since the wider follower's gates took Cb/(Cb + C_ls) to 0.967 at
+  ff_1p32_85 (0.978 with 6 pF; shifter_dc). AOUT rises by 13-40 mV, which the sink's headroom
+  takes (64 to 102 mV at ff_1p08_85, dcwindow); active power rises by 0.39 mW at tt.
+
+## 26. A threshold sample over its cost row (three attempts; still open)
+- What: the row threshold_time holds a sample to 60000 ngspice iterations, what one core runs in
+  about 120 s; the bench before commit 09c4e98 did about 160000 in two powered-up runs with two
+  servos.
+- Cause: the calibration run simulates the logic's whole sequence, 177 cycles of 100 MHz
+  clocking (450 ns reset hold, searches, 300 ns wait, 640 ns vote) on ~400 MOS at 2.0 ms an
+  iteration; the MOS models' evaluation is ~90 % of that time.
+- Attempt 1 (commit 09c4e98): start awake with the reset on, the raw trip point from a clocked
+  bisection in the static runs, one servo after READY: 112000-122000 (make test run of that
+  commit; 167530 for sample 3, which stalled and ran again).
+- Attempt 2: the kit's buffers on the channel's inputs out. The CLK buffer (buf_4) alone added a
+  quarter of the calibration run's iterations at its edges (102492 against 77327, sample 1 at
+  tt), and the twelve buffers' 48 MOS ~18 % to each iteration's load (400 ns parts of that run).
+  Every digital input now comes through a periphery driver's output resistance (200 ohm on CLK,
+  300 ohm on the others, `benches/drivers.inc`): 86400-88100 a sample at tt.
+- Attempt 3: solver settings on sample 1's calibration run (hand runs, not kept): tmax 1 ns,
+  vntol 1e-5 with abstol 1e-11, 200 ps clock edges, the noise sources off: 100800-103400
+  iterations against 104300, nothing worth a figure's accuracy.
+- Open: the row stays in `signoff/pending`; the count halves only with a shorter sequence, that
+  of the fast wake-up (architecture.md, wake-up timeline).
+
+## 27. A near-balanced decision stalled the threshold bench's servo
+- What: with the drivers of entry 26, sample 2 at tt stopped at 1.846 us, 75 ns into the servo
+  after READY ("timestep too small"); its retry at reltol 1e-3 left the calibrated trip point 1.07 LSB off, where the run
+  without a stall gives 0.15 LSB.
+- Cause: the servo's current took the sign of HIT directly, so a near-balanced decision flipped
+  it inside the latch's own regeneration.
+- Fix: the servo reads a copy of HIT through 0.3 ns (`benches/threshold.tcl`); sample 2 then ran
+  without a stall.
