@@ -18,12 +18,13 @@ XR1   lsd    csaout vss         rppd         w=5u    l=108u b=0
 * ---------------------------------------------------------------------------
 * The follower's gate ls takes its DC level from lsd through RB and its signal from CSAOUT
 * through Cb, so the shift source's, R1's and vbls's noise reach ls through a low-pass at
-* ~25 kHz (RB ~1 MOhm). The gate is a high-impedance node: nothing but the follower and Cb may
+* ~30 kHz (RB ~1 MOhm). The gate is a high-impedance node: nothing but the follower and Cb may
 * touch it.
 XRB   lsd    ls     vss         rhigh        w=0.5u  l=360u b=0
-* Cb 6 pF: Cb/(Cb + C_ls) within 3 % of 1 beside the eight follower gates [R8], and Cb
-* recharges through R1 (~35 ns) within the hold
-XCB   ls     csaout             cap_cmim     w=63u   l=63u
+* Cb 5.3 pF: the high-frequency gain within 3 % of the DC gain [R8], which the shift source's
+* headroom lowers at ss_1p08_m20, beside the eight follower gates; Cb recharges through R1
+* (~30 ns) within the hold
+XCB   ls     csaout             cap_cmim     w=59.5u l=59.5u
 * Restore bypass: while the hold is on, ls follows lsd at once, so Cb charges through R1 and not
 * through RB. Half-size dummies on ls take back the switches' channel charge at release.
 XMBN  lsd    hold   ls     vss  sg13_lv_nmos w=1u    l=0.13u

@@ -145,11 +145,12 @@ locked rows of the specification that the run judges.
      - The settling test accepts a railed or drifting baseline
      - serious
      - end codes never agree; searches 60 ns apart; a fixed wait after agreement; a bound
-     - wake bench: AOUT over the vote against AOUT before the pulses, at most 0.1 mV apart
+     - wake bench: AOUT over the vote against AOUT before the trip ramp, at most 0.1 mV apart
    * - C3
      - No figure checks the threshold that a real wake-up leaves
      - serious
-     - after the pulses the wake bench ramps dVth and finds the trip point left
+     - after READY's window the wake bench ramps dVth and finds the trip point left; the
+       1.5 ke- and 15 ke- pulses follow the ramp
      - wake bench: t_ready_us = 999 when the trip point lies more than 0.55 mV from balance
    * - C4
      - Sleep current leaves out the logic's clock
@@ -196,9 +197,12 @@ locked rows of the specification that the run judges.
      - CI time on a two-core machine
      - serious
      - the run budgeted at 150 CPU-minutes; the threshold sample starts awake with the reset
-       on and takes its raw trip point from the static run; the sample's cost held as a count
-     - the CPU time (user plus system) of the CI run that the README quotes; the project's row
-       threshold_time on ngspice's transient iterations
+       on and takes its raw trip point from the static run; the benches drive the channel's
+       inputs through resistances in place of kit buffers; the wake bench's trip ramp comes
+       before the pulses; the sample's cost held as a count
+     - the CPU time (user plus system) of the run that the README quotes; the project's row
+       threshold_time on ngspice's iterations (60000, missed at ~87000: ``signoff/pending``,
+       ``doc/failures.md`` entry 26)
    * - M1
      - Small hits during the vote move the trim
      - minor

@@ -259,8 +259,9 @@ so and gives no figure.
   recharges through R1 with 47 ns against the 250 ns hold; that with RB and the sink line's
   resistor doubled, 33.35 e-, not kept for 0.06 e-.
 - Fix: the follower at 0.65 mA in eight l = 0.5 um instances, the sink twice as wide, RB 1 MOhm,
-  and Cb from 4.4 to 6 pF, since the wider follower's gates took Cb/(Cb + C_ls) to 0.967 at
-  ff_1p32_85 (0.978 with 6 pF; shifter_dc). AOUT rises by 13-40 mV, which the sink's headroom
+  and Cb from 4.4 to 5.3 pF, since the wider follower's gates took the high-frequency gain to
+  0.967 of the DC gain at ff_1p32_85. 6 pF gave 0.978 there but 1.030 at ss_1p08_m20, where the
+  shift source's headroom lowers the DC gain; 5.3 pF gives 0.975-1.027 (shifter_dc). AOUT rises by 13-40 mV, which the sink's headroom
   takes (64 to 102 mV at ff_1p08_85, dcwindow); active power rises by 0.39 mW at tt.
 
 ## 26. A threshold sample over its cost row (three attempts; still open)
