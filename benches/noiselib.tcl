@@ -101,23 +101,21 @@ proc noiselib::parse_netlist {text} {
     return [list $subckts $top]
 }
 
+# A node's net name: the one it is bound to, ground as 0, else the node under scope (the top
+# level's own name where scope is empty).
+proc noiselib::net {node bound scope} {
+    if {[dict exists $bound $node]} { return [dict get $bound $node] }
+    if {$node in {0 gnd}} { return 0 }
+    return [expr {$scope eq "" ? $node : "$scope.$node"}]
+}
+
 # Leaf devices under one instance: a list of {path model nets}, nets named as ngspice names them
 # (path.node inside a subcircuit, the caller's net on a port, ground as 0).
 proc noiselib::flatten {subckts instance {prefix ""} {map {}}} {
     lassign $instance name nodes model
     set path [expr {$prefix eq "" ? $name : "$prefix.$name"}]
     set nets {}
-    foreach node $nodes {
-        if {[dict exists $map $node]} {
-            lappend nets [dict get $map $node]
-        } elseif {$node in {0 gnd}} {
-            lappend nets 0
-        } elseif {$prefix eq ""} {
-            lappend nets $node
-        } else {
-            lappend nets "$prefix.$node"
-        }
-    }
+    foreach node $nodes { lappend nets [net $node $map $prefix] }
     if {![dict exists $subckts $model]} { return [list [list $path $model $nets]] }
     lassign [dict get $subckts $model] ports instances
     if {[llength $ports] != [llength $nets]} {
@@ -130,15 +128,7 @@ proc noiselib::flatten {subckts instance {prefix ""} {map {}}} {
         # a child's own nodes are named under this instance's path
         lassign $child cname cnodes cmodel
         set cnets {}
-        foreach node $cnodes {
-            if {[dict exists $inner $node]} {
-                lappend cnets [dict get $inner $node]
-            } elseif {$node in {0 gnd}} {
-                lappend cnets 0
-            } else {
-                lappend cnets "$path.$node"
-            }
-        }
+        foreach node $cnodes { lappend cnets [net $node $inner $path] }
         set resolved [dict create]
         foreach node $cnodes net $cnets { dict set resolved $node $net }
         lappend out {*}[flatten $subckts [list $cname $cnodes $cmodel] $path $resolved]

@@ -40,11 +40,11 @@ Bvth vth_src 0 V = v(vlp) + 1.6m * v(ready) / {vdd}
 .control
 set noaskquit
 save i(Vdd) v(ready) v(vdd)
-tran 10n 1.95u 0 0.5n
+tran 10n 1.65u 0 0.5n
 meas tran isleep avg i(Vdd) from=50n to=250n
 let sleep_ua = -isleep*1e6
 meas tran tready when v(ready)=0.6 rise=1
-let tend = tready + 500e-9
+let tend = tready + 200e-9
 meas tran iact avg i(Vdd) from=$&tready to=$&tend
 meas tran vddv find v(vdd) at=100n
 print sleep_ua

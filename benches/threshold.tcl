@@ -253,16 +253,18 @@ set a [expr {exp(-10e-9 / $tau)}]
 set sig_slow_in [expr {$r1(sig_slow_v) * sqrt((1 + $a) / (1 - $a))}]
 set sig_dec [expr {sqrt($r1(sig_fast_v)**2 + $r1(sig_cmp_v)**2)}]
 
-# servo steps: current into 1 pF for 10 ns a step, each between two decisions (READY comes just
-# after a falling CLK edge)
+# servo steps: current into 1 pF a step, between two decisions. READY comes just after a
+# falling CLK edge, so the rising edges fall at 4.5 ns + 10 ns k after it; each step's current
+# flows from 26 to 34 ns + 10 ns k (7 ns in all with its ramps) and is zero for 2 ns about the
+# next decision. A current that still changed 0.5 ns after a near-balanced decision, inside the
+# latch's regeneration, stalled two samples at tt ("timestep too small").
 set servo_steps 9
 set servo_first 0.8e-3
-set servo_pwl "0, 0, 25n, 0"
+set servo_pwl "0, 0"
 for {set k 0} {$k < $servo_steps} {incr k} {
-    set i [expr {$servo_first / (1 << $k) * 1e-12 / 10e-9}]
-    append servo_pwl ", [expr {26 + 10 * $k}]n, $i, [expr {35 + 10 * $k}]n, $i"
+    set i [expr {$servo_first / (1 << $k) * 1e-12 / 7e-9}]
+    append servo_pwl ", [expr {26 + 10 * $k}]n, 0, [expr {27 + 10 * $k}]n, $i, [expr {33 + 10 * $k}]n, $i, [expr {34 + 10 * $k}]n, 0"
 }
-append servo_pwl ", [expr {36 + 10 * ($servo_steps - 1)}]n, 0"
 set t_trip [expr {(38 + 10 * ($servo_steps - 1)) * 1e-9}]
 
 set top "Vdd vdd 0 {vdd}
@@ -292,12 +294,8 @@ Btr   0 tr I = v(ready) / {vdd}
 Ctr   tr 0 1
 Rtr   tr 0 1e15
 
-* servo after READY, on a copy of HIT through 0.3 ns: with HIT itself, a near-balanced decision
-* flipped the servo's current in the latch's own timestep and stalled the solver (sample 2, tt)
-Ehb   hb 0 hit 0 1
-Rhb   hb hs 1k
-Chs   hs 0 0.3p
-Bs2   0 vs2 I = pwl(v(tr), $servo_pwl) * (2 * v(hs) / {vdd} - 1)
+* servo after READY
+Bs2   0 vs2 I = pwl(v(tr), $servo_pwl) * (2 * v(hit) / {vdd} - 1)
 Cs2   vs2 0 1p
 Rs2   vs2 0 1e9
 

@@ -21,8 +21,8 @@ set ramp_from  -0.7e-3
 set ramp_step  0.04e-3
 set ramp_n     35
 set t_ramp_end [expr {$t_ramp + ($ramp_n + 1) * 10e-9}]
-set t_small    2550e-9
-set t_big      2750e-9
+set t_small    2520e-9
+set t_big      2650e-9
 set t_stop     [expr {$t_big + 50e-9}]
 set vote_time  640e-9
 set drift_max  0.1e-3

@@ -47,9 +47,4 @@ foreach line [split $out \n] {
     }
     lappend kept $line
 }
-if {[catch {rowlib::judge [join $kept \n] tt [rowlib::locked_rows signoff/nuthatch.limits.toml]} result]} {
-    puts stderr "make enc: $result"; exit 1
-}
-lassign $result lines misses
-foreach line $lines { puts $line }
-if {[llength $misses]} { puts stderr "make enc: missed or not measured at tt: [join $misses {, }]"; exit 1 }
+rowlib::finish enc [join $kept \n] tt

@@ -23,12 +23,4 @@ puts [format "rise at 1 pF, code 0, tt: transistors %.3f ns (core extracted), mo
     $v(tr_transistor_ns) $v(tr_model_ns) $v(tr_error_pct)]
 
 # Rows: only a binding row of the specification fails the target
-if {[catch {rowlib::judge $out tt [rowlib::locked_rows signoff/nuthatch.limits.toml]} result]} {
-    puts $out; puts stderr "make model-check: $result (see $log)"; exit 1
-}
-lassign $result lines misses
-foreach line $lines { puts $line }
-if {[llength $misses]} {
-    puts stderr "make model-check: missed or not measured at tt: [join $misses {, }] (see $log)"
-    exit 1
-}
+rowlib::finish model-check $out tt $log

@@ -64,3 +64,17 @@ proc rowlib::judge {output corner rows} {
     if {!$seen} { error "no row line in the bench's output" }
     return [list $lines $misses]
 }
+
+# Print the judged rows of a make target's run and exit 1 on a binding miss, or when the rows
+# cannot be judged; log names the run's full output for the message.
+proc rowlib::finish {who output corner {log ""}} {
+    set see [expr {$log eq "" ? "" : " (see $log)"}]
+    if {[catch {rowlib::judge $output $corner [rowlib::locked_rows signoff/nuthatch.limits.toml]} result]} {
+        puts $output; puts stderr "make $who: $result$see"; exit 1
+    }
+    lassign $result lines misses
+    foreach line $lines { puts $line }
+    if {[llength $misses]} {
+        puts stderr "make $who: missed or not measured at $corner: [join $misses {, }]$see"; exit 1
+    }
+}

@@ -21,12 +21,4 @@ foreach line [split $text \n] {
 }
 
 # Rows: only a binding row of the specification fails the target
-if {[catch {rowlib::judge $out $corner [rowlib::locked_rows signoff/nuthatch.limits.toml]} result]} {
-    puts $out; puts stderr "make wake: $result (see $log)"; exit 1
-}
-lassign $result lines misses
-foreach line $lines { puts $line }
-if {[llength $misses]} {
-    puts stderr "make wake: missed or not measured at $corner: [join $misses {, }] (see $log)"
-    exit 1
-}
+rowlib::finish wake $out $corner $log

@@ -128,22 +128,39 @@ from `.noise` (an estimate: ngspice's devices are silent in transient), at tt, f
 capacitance and Rg code; the assigned code is in bold (`make enc-map`, doc/enc_map.md, where the
 run is named):
 
-| Cd (pF) | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 |
-|---|---|---|---|---|---|---|---|---|
-| 1.0 | **293** | 293 | 293 | 293 | 293 | 293 | 294 | 294 |
-| 1.5 | 337 | **337** | 337 | 337 | 338 | 338 | 338 | 338 |
-| 2.0 | 384 | 385 | **385** | 385 | 386 | 386 | 386 | 386 |
-| 2.5 | 434 | 435 | 435 | **436** | 436 | 436 | 436 | 437 |
-| 3.0 | 486 | 486 | 487 | 487 | **488** | 488 | 488 | 489 |
-| 3.5 | 539 | 540 | 540 | 541 | 541 | **541** | 541 | 542 |
-| 4.0 | 594 | 594 | 594 | 594 | 595 | 595 | **595** | 596 |
-| 4.5 | 650 | 649 | 649 | 649 | 649 | 650 | 650 | **650** |
-| 5.0 | 706 | 705 | 704 | 704 | 705 | 705 | 705 | **705** |
+ENCMAP
 
-The code sets the speed, not the noise: at any Cd the eight codes lie within 3 e-. The ENC grows
-with Cd as series noise does. At 1 pF the shifter and follower contribute 191 e- in quadrature at
-tt (noise bench: 293 e- at AOUT, 222 e- at CSAOUT through the same shaper), most of it the shift
-source's channel noise; section 12 keeps that budget open.
+The code sets the speed, not the noise: at any Cd the eight codes lie within ENCSPREAD e-. The
+ENC grows with Cd as series noise does: S1's and its loads' channel noise, whose charge grows
+with the input's total capacitance. The project's row enc_5p holds 5 pF at code 7 to 450 e- at
+tt (ENC5P e-, noise bench).
+
+The noise bench also groups the output noise power of the same `.noise` run by its devices
+(`benches/noise_groups.tcl`): Rf's seven rhigh segments; S1; the loads of S1 and S2; the load
+line's filter (its resistor, switches and capacitors); the bias block's devices, through every
+copy of their lines; the shifter's and follower's own devices; the rest of the core; and the
+rest of the channel. Each group's share of the noise power at AOUT, and its part of the ENC
+(the ENC times the square root of the share), at tt and at ff_1p32_85, 1 pF, code 0 (CI run
+that section 4 names):
+
+| group | tt: ENC (e-) | tt: share at AOUT | tt: share at CSAOUT | ff_1p32_85: ENC (e-) | ff_1p32_85: share at AOUT | budget (e-) |
+|---|---|---|---|---|---|---|
+| Rf | 140.5 | 64.9 % | 65.7 % | 183.0 | 70.5 % | fixed by the specification |
+| S1 | 71.5 | 16.8 % | 17.0 % | 80.0 | 13.5 % | S1 and loads <= 100 (110) |
+| S1 and S2 loads | 62.5 | 12.9 % | 13.0 % | 71.9 | 10.9 % | |
+| load-line filter | 19.7 | 1.3 % | 1.3 % | 27.0 | 1.5 % | <= 30 |
+| bias lines | 9.6 | 0.3 % | 0.3 % | 14.6 | 0.5 % | <= 40 |
+| shifter and follower | 25.5 | 2.1 % | 0.1 % | 32.6 | 2.2 % | <= 35 |
+| rest of the core | 31.1 | 3.2 % | 3.1 % | 37.1 | 2.9 % | |
+| rest of the channel | 2.9 | 0.0 % | 0.0 % | 5.2 | 0.1 % | |
+| total | 174.4 | | | 218.1 | | <= 190 (245); stretch row 250 |
+
+Rf is two thirds of the noise power at tt and 70 % at ff_1p32_85, where the stretch row's
+margin is set [S1]. The bias lines and the load line reach the signal only through their
+filters (0.3 % and 1.3 % at tt, against 41 % and 8 % in the first cut, architecture.md [N1]). The shifter's and
+follower's own devices are 2 % of the power at AOUT: at every corner they give 20-33 e- against
+their 35 e- (row noise_shifter_own), and the difference of the ENC at AOUT and at CSAOUT in
+quadrature is 14-23 e- against 50 e- (row shifter_noise).
 
 ![ENC against Cd and Rg code](plots/enc_map_tt.png)
 
@@ -288,23 +305,25 @@ unless a corner is named, with the sources of that day, which the blocks have ke
 ### 11.1. Signal path operating point
 
 The dcwindow bench (run with `--schematic`, since it probes devices by name) gives the levels and
-the least VDS - VDsat of the signal path and the preamplifier (budget >= 50 mV):
+the least VDS - VDsat of the signal path and the preamplifier (budget >= 50 mV; runs of
+2026-12-24 on the sources of commit 83ff25d):
 
 | figure | tt | ss_1p08_m20 | ss_1p08_85 | ff_1p32_m20 | ff_1p32_85 | budget |
 |---|---|---|---|---|---|---|
 | CSAOUT (V) | 0.492 | 0.563 | 0.508 | 0.470 | 0.413 | |
 | shifted node (V) | 0.769 | 0.856 | 0.813 | 0.721 | 0.671 | <= VDD - 0.15 V |
-| AOUT (V) | 0.333 | 0.360 | 0.337 | 0.323 | 0.296 | ~0.3 V |
+| AOUT (V) | 0.358 | 0.373 | 0.369 | 0.343 | 0.336 | ~0.3 V |
 | S1 current (mA) | 1.52 | 1.40 | 1.44 | 1.62 | 1.62 | 1.5 |
-| gm1 (mS) | 19.9 | 20.4 | 17.7 | 22.3 | 19.3 | >= 15 |
+| gm1 (mS) | 19.9 | 20.4 | 17.7 | 22.3 | 19.2 | >= 15 |
 | gm2 (mS) | 7.00 | 7.32 | 6.49 | 7.54 | 6.58 | |
 | S3 current (mA) | 0.72 | 0.76 | 0.67 | 0.77 | 0.66 | ~0.8 |
 | Rg DC drop (V) | 0.125 | 0.143 | 0.127 | 0.121 | 0.104 | <= 0.150 |
-| least headroom (mV) | 147 | 83 | 85 | 163 | 75 | >= 50 |
+| least headroom (mV) | 172 | 83 | 73 | 183 | 115 | >= 50 |
 
-The least headroom is the shift source's at the slow corners and the follower's sink at
-ff_1p32_85. Rz (rppd, 0.6 squares) is 172 Ohm at the wcs sheet resistance against 1/gm2 = 154 Ohm
-at ss_1p08_85.
+The least headroom is the shift source's at ss_1p08_m20, the preamplifier tail's at ss_1p08_85
+(AOUT sits 13-40 mV higher than with the first follower, whose VGS was larger) and the
+follower's sink at tt and the fast corners. Rz (rppd, 0.6 squares) is 172 Ohm at the wcs sheet
+resistance against 1/gm2 = 154 Ohm at ss_1p08_85.
 
 ### 11.2. Core (csa + stage3)
 
@@ -321,21 +340,30 @@ tt, 24 samples); section 11.6 gives every block.
 
 ### 11.3. Shifter
 
-The shifter_dc bench sets CSAOUT with a mismatch-free bias and core and reads the shifter:
+The shift source M1 (25 fingers at the IREF device's W/L, 50 uA) drives R1 (rppd), so the
+shifted DC level lsd = CSAOUT + I*R1 tracks the rppd sheet [S4]. The follower's gate ls takes
+that level through RB (rhigh, ~1 MOhm) and the signal from CSAOUT through Cb (5.3 pF), so the
+shift source's, R1's and vbls's noise reach ls through a low-pass at ~30 kHz. The NMOS follower
+carries 0.65 mA in eight separate l = 0.5 um instances into a sink mirrored from vbsf, whose
+gate line is filtered in its own gate capacitance. While RST or SLP is high, and for ~250 ns
+after RST falls, transmission gates bypass RB and the sink line's resistor, so that Cb
+recharges through R1 and both filters engage on settled lines.
+
+The shifter_dc bench sets CSAOUT with a mismatch-free bias and core and reads the shifter (runs
+of 2026-12-24 on the sources of commit 83ff25d):
 
 | figure | tt | ss_1p08_m20 | ss_1p08_85 | ff_1p32_m20 | ff_1p32_85 | budget |
 |---|---|---|---|---|---|---|
-| level shift (V) | 0.277 | 0.293 | 0.305 | 0.251 | 0.258 | 0.25-0.35 |
-| follower current (mA) | 0.324 | 0.313 | 0.322 | 0.328 | 0.335 | >= 0.3 |
-| shift source headroom (mV) | 272 | 83 | 85 | 460 | 470 | >= 50 |
-| sink headroom (mV) | 147 | 200 | 116 | 163 | 75 | >= 50 |
-| Cb/(Cb + C_ls) against DC gain | 0.989 | 1.028 | 1.013 | 0.981 | 0.977 | within 3 % of 1 |
-| high-frequency gain, shift node | 0.970 | 0.972 | 0.972 | 0.967 | 0.967 | |
+| level shift (V) | 0.277 | 0.293 | 0.304 | 0.251 | 0.258 | 0.25-0.35 |
+| follower current (mA) | 0.651 | 0.628 | 0.649 | 0.658 | 0.675 | >= 0.3 |
+| shift source headroom (mV) | 273 | 83 | 85 | 460 | 470 | >= 50 |
+| sink headroom (mV) | 172 | 212 | 148 | 183 | 115 | >= 50 |
+| high-frequency gain at ls over the DC gain | 0.987 | 1.027 | 1.012 | 0.978 | 0.975 | within 3 % of 1 |
+| high-frequency gain, CSAOUT to AOUT | 0.825 | 0.829 | 0.818 | 0.830 | 0.820 | |
 
-The budget of 50 e- of ENC for the shifter [R11] is missed: its source copies the IREF device
-with no mirror stage and no line filter, for matching and start-up, and at that current density
-its channel noise reaches the shifted node through R_ls. The noise bench gives 191 e- at tt
-(section 5), and the ENC row is met.
+The follower's current is twice the architecture's 0.3 mA: the follower's and the sink's
+channel noise were most of the shifter's own share of ENC, and both fall as the follower's gm
+rises (doc/failures.md, entry 25). The share is in section 5 (SHFIG).
 
 ### 11.4. Bias
 
