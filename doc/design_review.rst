@@ -42,7 +42,8 @@ locked rows of the specification that the run judges.
      - serious
      - level shift of 0.25-0.35 V through rppd bypassed by Cb; PMOS-input preamplifier and
        latch; current-sourcing DAC
-     - dcwindow and shifter_dc benches at five corners in the CI run and at the four crossings
+     - dcwindow and shifter_dc benches at five corners (``signoff sim``, the runs that datasheet
+       sections 11.1 and 11.3 name; no row of the CI run uses them) and at the four crossings
        (``make crossings``, ``doc/crossings.md``)
    * - R5
      - LSB and range only closed at tt
@@ -191,7 +192,8 @@ locked rows of the specification that the run judges.
      - serious
      - the shift stays I*R (50 uA from the IREF device into an rppd, lsd = CSAOUT + I*R), and
        the follower's gate takes that level through RB
-     - dcwindow and shifter_dc benches at five corners in the CI run and at the four crossings
+     - dcwindow and shifter_dc benches at five corners (``signoff sim``, the runs that datasheet
+       sections 11.1 and 11.3 name; no row of the CI run uses them) and at the four crossings
        (``make crossings``, ``doc/crossings.md``)
    * - S5
      - CI time on a two-core machine
@@ -200,9 +202,9 @@ locked rows of the specification that the run judges.
        on and takes its raw trip point from the static run; the benches drive the channel's
        inputs through resistances in place of kit buffers; the wake bench's trip ramp comes
        before the pulses; the sample's cost held as a count
-     - the CPU time (user plus system) of the run that the README quotes; the project's row
-       threshold_time on ngspice's iterations (60000, missed at ~87000: ``signoff/pending``,
-       ``doc/failures.md`` entry 26)
+     - the CPU time (user plus system) of the run that the README quotes: 153 CPU-minutes,
+       still over the budget (``doc/failures.md`` entry 28); the project's row threshold_time on
+       ngspice's iterations (60000, missed at 82800-87800: ``signoff/pending``, entry 26)
    * - M1
      - Small hits during the vote move the trim
      - minor

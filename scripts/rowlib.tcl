@@ -37,8 +37,9 @@ proc rowlib::locked_rows {path} {
 }
 
 # Judge signoff's row lines at one corner: returns {lines misses}, lines being what to print
-# and misses the binding rows that were missed or not measured.
-proc rowlib::judge {output corner rows} {
+# and misses the binding rows that were missed or not measured. own holds the project's rows
+# (the same form), whose corner lists are honoured as well.
+proc rowlib::judge {output corner rows {own {}}} {
     set lines {}
     set misses {}
     set seen 0
@@ -50,6 +51,13 @@ proc rowlib::judge {output corner rows} {
         incr seen
         if {![dict exists $rows $row]} {
             set kind "the project's own row"
+            if {[dict exists $own $row]} {
+                set corners [lindex [dict get $own $row] 1]
+                if {[llength $corners] && $corner ni $corners} {
+                    lappend lines "$line (not judged: the project's row holds at [join $corners {, }] only)"
+                    continue
+                }
+            }
         } else {
             lassign [dict get $rows $row] stretch corners
             if {[llength $corners] && $corner ni $corners} {
@@ -69,7 +77,8 @@ proc rowlib::judge {output corner rows} {
 # cannot be judged; log names the run's full output for the message.
 proc rowlib::finish {who output corner {log ""}} {
     set see [expr {$log eq "" ? "" : " (see $log)"}]
-    if {[catch {rowlib::judge $output $corner [rowlib::locked_rows signoff/nuthatch.limits.toml]} result]} {
+    if {[catch {rowlib::judge $output $corner [rowlib::locked_rows signoff/nuthatch.limits.toml] \
+                    [rowlib::locked_rows signoff/nuthatch.toml]} result]} {
         puts $output; puts stderr "make $who: $result$see"; exit 1
     }
     lassign $result lines misses

@@ -35,6 +35,15 @@ test judge-corner {a tt-only row binds at tt} -body {
     lindex [rowlib::judge "row job_tt, missed on the schematic: 0 (at least 1) at tt" tt $rows] 1
 } -result job_tt
 
+test judge-own-corner {a project's row limited to tt is not judged at another corner} -body {
+    set own [dict create bias_lines_tt {0 tt}]
+    set out "row bias_lines_tt, missed on the schematic: 0.5 us (at most 0.1) at ss_1p08_m20
+row bias_lines, missed on the schematic: 0.5 us (at most 0.2) at ss_1p08_m20"
+    lassign [rowlib::judge $out ss_1p08_m20 $rows $own] lines misses
+    list $misses [string match "*not judged: the project's row holds at tt only)" [lindex $lines 0]] \
+        [string match "*project's own row)" [lindex $lines 1]]
+} -result {{} 1 1}
+
 test judge-unmeasured {a binding row that was not measured is a miss} -body {
     lindex [rowlib::judge "row wake, not measured: 1 of 1 runs gave no value" tt $rows] 1
 } -result wake

@@ -43,47 +43,58 @@ is `flow/flow.tcl`. In the benches every digital input reaches the channel from 
 
 ## 2. Results
 
-Every row of the specification, from the CI run of `make test` on a clean clone (`bash .ci/run`
-at commit a74943f, 2026-12-24: 24.8 minutes on 8 cores). The corners are tt, ss_1p08_m20, ss_1p08_85,
-ff_1p32_m20 and ff_1p32_85. The core is simulated from its extraction (Magic's, C only, parallel
-fingers merged: `layout/extract.tcl`) in the rise, noise, wake, power and model benches; the
-other blocks are not drawn, so signoff says "on the schematic". `doc/datasheet.md` gives the
-margins, the sources and the runs.
+Every row of the specification, from a run of `make test`, the command that CI runs, at commit
+f5d16cd (2026-12-24, in a working copy on 8 cores): 153 CPU-minutes (user plus system time,
+9188 s) and 28.7 minutes. The corners are tt, ss_1p08_m20, ss_1p08_85, ff_1p32_m20 and
+ff_1p32_85. The core is simulated from its extraction (Magic's, C only, parallel fingers merged:
+`layout/extract.tcl`) in the rise, noise, wake, power and model benches; the other blocks are not
+drawn, so signoff says "on the schematic". `doc/datasheet.md` gives the margins, the sources and
+the runs.
 
 | row | limit | worst figure | at | status |
 |---|---|---|---|---|
-| rise_1p: 10-90% rise at AOUT, 1 pF, code 0, core extracted | <= 4 ns | 2.73 ns (2.34 at tt) | ss_1p08_85 | met |
-| rise_5p: 10-90% rise at AOUT, 5 pF, code 7 | <= 10 ns | 4.88 ns (4.15 at tt) | ss_1p08_85 | met |
-| phase_margin: every Cd 1-5 pF at its code, and the reset state | >= 45 deg | 70.8 deg (90 points) | ff_1p32_85 | met |
-| enc_1p: ENC at 1 pF, code 0, 20 ns CR-RC, core extracted | <= 500 e- | 333 e- (293 at tt) | ff_1p32_85 | met |
-| enc_1p_stretch | <= 250 e- | 333 e- (262 at best) | ff_1p32_85 | missed (stretch) |
-| wake: enable to calibrated and ready (1 pF and 5 pF, worse) | <= 2 us | 1.84 us (1.78 at tt) | ss_1p08_m20 | met |
+| rise_1p: 10-90% rise at AOUT, 1 pF, code 0, core extracted | <= 4 ns | 2.68 ns (2.29 at tt) | ss_1p08_85 | met |
+| rise_5p: 10-90% rise at AOUT, 5 pF, code 7 | <= 10 ns | 4.81 ns (4.05 at tt) | ss_1p08_85 | met |
+| phase_margin: every Cd 1-5 pF at its code, and the reset state | >= 45 deg | 70.2 deg (90 points) | ff_1p32_85 | met |
+| enc_1p: ENC at 1 pF, code 0, 20 ns CR-RC, core extracted | <= 500 e- | 218 e- (174 at tt) | ff_1p32_85 | met |
+| enc_1p_stretch | <= 250 e- | 218 e- (145 at best) | ff_1p32_85 | met (stretch) |
+| wake: enable to calibrated and ready (1 pF and 5 pF, worse) | <= 2 us | 1.88 us (1.78 at tt) | ss_1p08_m20 | met |
 | wake_stretch | <= 1 us | 1.78 us at best | every corner | missed (stretch) |
 | hit_15k, job_tt: a 15 ke- pulse after READY gives a hit | >= 1 | 1 | every corner | met |
 | false_hits: no hit between READY and the pulse | 0 | 0 | every corner | met |
 | bias_startup: every line within 1 % before the reset is released | 1 | 1 | every corner | met |
-| dispersion: threshold after calibration, sigma of 24 samples | <= 400 e- | 230 e- (24 of 24 samples, one run again after a solver stall) | tt | met |
-| dispersion_raw: before calibration (code 32), printed | none | 4278 e- (raw offset 2.65 mV sigma at AOUT) | tt | printed |
-| active_power, after READY, trim at code 32 | <= 6 mW | 4.29 mW | tt | met |
-| sleep_current, CLK running, clock gate included | <= 5 uA | 2.68 uA (1.25 at tt) | ff_1p32_85 | met |
-| model_rise: the model's rise against the transistors', 1 pF | <= 15 % | 6.4 % (1.1 at best) | ss_1p08_m20 | met (model) |
+| dispersion: threshold after calibration, sigma of 24 samples | <= 400 e- | 250 e- (one sample run again after a solver stall) | tt | met |
+| dispersion_raw: before calibration (code 32), printed | none | 3920 e- (raw offset 2.39 mV sigma at AOUT) | tt | printed |
+| active_power, after READY, trim at code 32 | <= 6 mW | 4.68 mW | tt | met |
+| sleep_current, CLK running, clock gate included | <= 5 uA | 3.25 uA (1.21 at tt) | ff_1p32_85 | met |
+| model_rise: the model's rise against the transistors', 1 pF | <= 15 % | 6.9 % (0.4 at best) | ss_1p08_m20 | met (model) |
 | logic_bench: failures of the self-checking bench | 0 | 0 | RTL | met |
 | logic_reset: unknown outputs after reset and in sleep | 0 | 0 | RTL | met |
 | flow_violations: routing and antenna | 0 | 0 | stock ORFS flow | met |
 | flow_setup, flow_hold: worst slack, slow and fast, 5 % derate | >= 0 ns | 0.396 ns, 0.067 ns | slow, fast | met |
 
 The drawn core's own configuration, from the same run, is signed off (SIGNOFF PASS): zero DRC
-errors in the kit's KLayout deck, 63 devices matched by netgen, an area of 163.0 x 112.6 um
-(18357 um2), and its CSAOUT rise at 1 pF, code 0, of at most 2.49 ns (row csaout_rise,
-<= 3.5 ns). In the channel's configuration four planted faults are caught (the third stage's
-sleep pull-up left out, by sleep_current; Cc drawn with eight units, by rise_1p and by the model's
-row model_tr; the SAR's bit 5 on the wrong polarity, by logic_bench; and, in the core's
-configuration, a dummy finger with its gate on IN, by lvs). The follower power-down fault is not
-caught, since this follower draws nothing in sleep with or without that switch. The verdict is
-SIGNOFF OPEN: what fails is in `signoff/pending`, namely that fault and the project's own rows on
-the blocks' budgets that are missed (the shifter's noise share, the bias lines' settling time,
-the DAC's range at the fast corners, the preamplifier's gain at one crossing, and the threshold
-bench's run time a sample).
+errors in the kit's KLayout deck, 69 devices and 10 ports matched by netgen, an area of
+163.0 x 138.1 um (22506 um2), and its CSAOUT rise at 1 pF, code 0, of at most 2.46 ns (row
+csaout_rise, <= 3.5 ns). In the channel's configuration four planted faults are caught (the third
+stage's sleep pull-up left out, by sleep_current; Cc drawn with eight units, by rise_1p and by
+the model's row model_tr; the SAR's bit 5 on the wrong polarity, by logic_bench; and, in the
+core's configuration, a dummy finger with its gate on IN, by lvs). The follower power-down fault
+is not caught, since this follower draws nothing in sleep with or without that switch.
+
+The project's own rows hold the blocks' budgets. Met: the shifter's share of ENC (23 e- against
+50 e-), the shifter's and follower's own devices (33 e- against 35 e-), the bias lines' share
+(15 e- against 40 e-), the load-line filter's (27 e- against 30 e-), ENC at 5 pF, code 7 at tt
+(374 e- against 450 e-), the preamplifier's gain at the corners and the model's own rise. The
+verdict is SIGNOFF OPEN: what fails is in `signoff/pending`, namely the follower power-down fault
+and the project's rows that are missed: the bias lines' settling time (0.33 us at tt against 0.1
+us, 0.50 us against 0.2 us), the DAC's range at the fast corners (11.07 mV against 12.5 mV), the
+preamplifier's gain at one crossing (5.98 against 6) and the threshold sample's cost (82800-87800
+ngspice iterations against 60000).
+
+The run's 153 CPU-minutes are over the 150 that the project budgets for a two-core machine
+[S5]: the threshold bench takes 67 of them and the wake bench 30, both set by the length of the
+logic's wake-up sequence (doc/failures.md, entries 26 and 28).
 
 ## 3. Core layout
 
@@ -104,19 +115,25 @@ On a fresh machine of this kind (ngspice 45 with d_cosim, Icarus Verilog, Magic,
 Yosys, OpenROAD-flow-scripts, the IHP kit and the sign-off tool are part of it; `.ci/run` checks
 for them and installs the rest):
 
-    make wake CORNER=ss_1p08_m20   # power-up, baseline settling, calibration, 1.5k and 15k e- pulses
-    make enc CD=5p RG=7            # ENC at one point, tt
+    make wake CORNER=ss_1p08_m20   # wake-up, calibration, trip ramp, 1.5k and 15k e- pulses (8 min)
+    make enc CD=5p RG=7            # ENC at one point, tt (about a minute)
     make core-layout               # the core from layout/core.tcl, and its extraction
-    make model-check               # the model's parameters at tt, its rise against the transistors'
-    make test                      # build from source, then signoff run on each configuration
+    make model-check               # the model at tt, its rise against the transistors' (1.5 minutes)
+    make test                      # build, then signoff run on each configuration (29 min, 8 cores)
+
+`make wake`, `make enc` and `make model-check` print every row that their bench judges, and exit
+non-zero only when a row of the specification that binds at that corner is missed or not
+measured (or the bench cannot run); stretch rows and the project's own rows are printed as met
+or missed, and a row limited to other corners is printed as not judged there.
 
 The other targets: `make rtl` (the logic for d_cosim), `make unit` (the known-answer tests of the
 project's own measurement code, `tests/*.test`), `make flow` (the logic through the stock flow,
 about 4 minutes), `make core-png`, `make crossings` (each block's shortest bench at the four
 corner crossings, doc/crossings.md), and three records too long for CI, each written to `doc/`
-with the run that made it: `make enc-map` (ENC against Cd and code on transistors, about
-13 minutes on 3 cores), `make dispersion-model` (1000 model channels beside the 24 transistor
-samples) and `make plots` (the datasheet's plots, with Debian's gnuplot).
+with the run that made it: `make enc-map` (ENC against Cd and code on transistors, 72 points
+three at a time, 23 minutes with other runs beside it), `make dispersion-model` (1000 model
+channels beside the 24 transistor samples) and `make plots` (the datasheet's plots, with
+Debian's gnuplot).
 
 ## 5. Sign-off
 

@@ -14,10 +14,10 @@ the channel sleeps; a wake-up takes at most 2 us from EN to READY.
 
 A hit is electrons, that is conventional current out of IN. CSAOUT and AOUT rise, by G_q = 0.62 mV
 per 1000 electrons at AOUT at tt, and HIT is 1 when AOUT is above VTH plus the trim. The rise
-time at AOUT on a 1 pF pixel is 2.34 ns at tt and at most 2.73 ns over the corners (limit 4 ns).
+time at AOUT on a 1 pF pixel is 2.29 ns at tt and at most 2.68 ns over the corners (limit 4 ns).
 
 The block diagram, the blocks and the layout are in the README. Every figure in this datasheet
-names its bench; the corner figures come from the CI run that section 4 names, the rest from the
+names its bench; the corner figures come from the run that section 4 names, the rest from the
 runs named beside them.
 
 ## 2. Ports
@@ -82,34 +82,35 @@ VTH is the AOUT of a replica front (bias, core and shifter on their own supply a
 dVth at 0 during the calibration, so that the search balances the comparator at the channel's own
 baseline, and steps it when READY rises; +1.6 mV gives about 2600 e- at tt. The replica is one
 circuit a chip, so its own mismatch moves every channel's threshold alike: in the threshold bench
-a sampled replica would add 1.53 mV sigma at AOUT (24 samples, tt), which is the spread of dVth
+a sampled replica would add 1.37 mV sigma at AOUT (24 samples, tt), which is the spread of dVth
 to set once a chip.
 
 ## 4. Results
 
-The table holds every row of the specification from the CI run of `make test` on a clean clone
-(`bash .ci/run`, commit a74943f, 2026-12-24). Figures are from the transistor benches with the core as
-its C-only extraction (Magic, parallel fingers merged) and the other blocks as schematics, except
-model_rise (the real-number model against transistors) and the logic's rows (RTL and the stock
-flow). Margin is to the limit at the worst corner.
+The table holds every row of the specification from a run of `make test`, the command that CI
+runs (commit f5d16cd, 2026-12-24, in a working copy: 153 CPU-minutes, 28.7 minutes on 8 cores).
+Figures are from the transistor benches with the core as its C-only extraction (Magic, parallel
+fingers merged) and the other blocks as schematics, except model_rise (the real-number model
+against transistors) and the logic's rows (RTL and the stock flow). Margin is to the limit at
+the worst corner.
 
 | row | limit | worst figure | at | margin | source |
 |---|---|---|---|---|---|
-| rise_1p: 10-90% rise at AOUT, 1 pF, code 0 | <= 4 ns | 2.73 ns (2.34 at tt) | ss_1p08_85 | 1.27 ns | extracted core |
-| rise_5p: 10-90% rise at AOUT, 5 pF, code 7 | <= 10 ns | 4.88 ns (4.15 at tt) | ss_1p08_85 | 5.1 ns | extracted core |
-| phase_margin: Cd 1-5 pF at each code, and the reset state | >= 45 deg | 70.8 deg (90 points) | ff_1p32_85 | 25.8 deg | core schematic |
-| enc_1p: ENC at 1 pF, code 0, 20 ns CR-RC | <= 500 e- | 333 e- (293 at tt) | ff_1p32_85 | 167 e- | extracted core, .noise |
-| enc_1p_stretch | <= 250 e- | 333 e- | ff_1p32_85 | missed | extracted core, .noise |
-| wake: EN to READY, 1 and 5 pF | <= 2 us | 1.84 us (1.78 at tt) | ss_1p08_m20 | 0.16 us | transistors with logic |
+| rise_1p: 10-90% rise at AOUT, 1 pF, code 0 | <= 4 ns | 2.68 ns (2.29 at tt) | ss_1p08_85 | 1.32 ns | extracted core |
+| rise_5p: 10-90% rise at AOUT, 5 pF, code 7 | <= 10 ns | 4.81 ns (4.05 at tt) | ss_1p08_85 | 5.19 ns | extracted core |
+| phase_margin: Cd 1-5 pF at each code, and the reset state | >= 45 deg | 70.2 deg (90 points) | ff_1p32_85 | 25.2 deg | core schematic |
+| enc_1p: ENC at 1 pF, code 0, 20 ns CR-RC | <= 500 e- | 218 e- (174 at tt) | ff_1p32_85 | 282 e- | extracted core, .noise |
+| enc_1p_stretch | <= 250 e- | 218 e- | ff_1p32_85 | 32 e- | extracted core, .noise |
+| wake: EN to READY, 1 and 5 pF | <= 2 us | 1.88 us (1.78 at tt) | ss_1p08_m20 | 0.12 us | transistors with logic |
 | wake_stretch | <= 1 us | 1.78 us at best | every corner | missed | transistors with logic |
 | hit_15k, job_tt: a 15k e- pulse after READY fires | 1 | 1 | every corner | | transistors with logic |
 | false_hits: none from READY to the pulse | 0 | 0 | every corner | | transistors with logic |
 | bias_startup: lines settled before the reset ends | 1 | 1 | every corner | | transistors with logic |
-| dispersion: threshold after calibration | <= 400 e- | 230 e- (24 samples) | tt | 170 e- | transistors, mismatch |
-| dispersion_raw: before calibration, printed | none | 4278 e- | tt | | transistors, mismatch |
-| active_power | <= 6 mW | 4.29 mW | tt | 1.71 mW | transistors |
-| sleep_current, CLK running | <= 5 uA | 2.68 uA | ff_1p32_85 | 2.32 uA | transistors, kit clock gate |
-| model_rise: model against transistors, 1 pF | <= 15 % | 6.4 % | ss_1p08_m20 | 8.6 % | model |
+| dispersion: threshold after calibration | <= 400 e- | 250 e- (24 samples) | tt | 150 e- | transistors, mismatch |
+| dispersion_raw: before calibration, printed | none | 3920 e- | tt | | transistors, mismatch |
+| active_power | <= 6 mW | 4.68 mW | tt | 1.32 mW | transistors |
+| sleep_current, CLK running | <= 5 uA | 3.25 uA | ff_1p32_85 | 1.75 uA | transistors, kit clock gate |
+| model_rise: model against transistors, 1 pF | <= 15 % | 6.9 % | ss_1p08_m20 | 8.1 % | model |
 | logic_bench: failures of the self-checking bench | 0 | 0 | | | RTL around the model |
 | logic_reset: unknown outputs in Icarus | 0 | 0 | | | RTL |
 | flow_violations: routing and antenna | 0 | 0 | | | stock ORFS flow |
@@ -117,9 +118,9 @@ flow). Margin is to the limit at the worst corner.
 | flow_hold: worst hold slack, slow and fast | >= 0 ns | 0.067 ns | fast | 0.067 ns | stock ORFS flow |
 
 The drawn core's own configuration (`signoff/core.toml`) is signed off in the same run: zero DRC
-errors in the kit's KLayout deck, an LVS match by netgen, and a CSAOUT rise at 1 pF of at most
-2.49 ns (the project's row, 3.5 ns). The project's own budget rows, and the ones it misses, are in
-section 12.
+errors in the kit's KLayout deck, an LVS match by netgen (69 devices, 10 ports), and a CSAOUT
+rise at 1 pF of at most 2.46 ns (the project's row, 3.5 ns). The project's own budget rows, and
+the ones it misses, are in section 12.
 
 ## 5. Noise
 
@@ -128,20 +129,30 @@ from `.noise` (an estimate: ngspice's devices are silent in transient), at tt, f
 capacitance and Rg code; the assigned code is in bold (`make enc-map`, doc/enc_map.md, where the
 run is named):
 
-ENCMAP
+| Cd (pF) | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 |
+|---|---|---|---|---|---|---|---|---|
+| 1.0 | **174** | 175 | 175 | 175 | 175 | 176 | 176 | 176 |
+| 1.5 | 194 | **194** | 195 | 195 | 196 | 196 | 196 | 196 |
+| 2.0 | 215 | 216 | **217** | 218 | 218 | 218 | 218 | 219 |
+| 2.5 | 238 | 240 | 241 | **241** | 242 | 242 | 243 | 243 |
+| 3.0 | 262 | 264 | 265 | 266 | **267** | 267 | 268 | 268 |
+| 3.5 | 287 | 289 | 291 | 292 | 293 | **293** | 294 | 294 |
+| 4.0 | 312 | 315 | 317 | 318 | 319 | 320 | **320** | 321 |
+| 4.5 | 337 | 340 | 343 | 344 | 345 | 346 | 347 | **347** |
+| 5.0 | 363 | 367 | 369 | 371 | 372 | 373 | 374 | **374** |
 
-The code sets the speed, not the noise: at any Cd the eight codes lie within ENCSPREAD e-. The
+The code sets the speed, not the noise: at any Cd the eight codes lie within 11 e- (2 e- at 1 pF). The
 ENC grows with Cd as series noise does: S1's and its loads' channel noise, whose charge grows
 with the input's total capacitance. The project's row enc_5p holds 5 pF at code 7 to 450 e- at
-tt (ENC5P e-, noise bench).
+tt (374 e-, noise bench in the run that section 4 names).
 
 The noise bench also groups the output noise power of the same `.noise` run by its devices
 (`benches/noise_groups.tcl`): Rf's seven rhigh segments; S1; the loads of S1 and S2; the load
 line's filter (its resistor, switches and capacitors); the bias block's devices, through every
 copy of their lines; the shifter's and follower's own devices; the rest of the core; and the
 rest of the channel. Each group's share of the noise power at AOUT, and its part of the ENC
-(the ENC times the square root of the share), at tt and at ff_1p32_85, 1 pF, code 0 (CI run
-that section 4 names):
+(the ENC times the square root of the share), at tt and at ff_1p32_85, 1 pF, code 0 (the
+run that section 4 names):
 
 | group | tt: ENC (e-) | tt: share at AOUT | tt: share at CSAOUT | ff_1p32_85: ENC (e-) | ff_1p32_85: share at AOUT | budget (e-) |
 |---|---|---|---|---|---|---|
@@ -166,8 +177,8 @@ quadrature is 14-23 e- against 50 e- (row shifter_noise).
 
 ## 6. Rise time
 
-The AOUT step for 15k electrons in 0.1 ns at tt (rise bench through `make plots`): 2.34 ns at
-1 pF, code 0, and 4.15 ns at 5 pF, code 7. The step then decays with Rf*Cf (110 ns).
+The AOUT step for 15k electrons in 0.1 ns at tt (rise bench through `make plots`): 2.29 ns at
+1 pF, code 0, and 4.05 ns at 5 pF, code 7. The step then decays with Rf*Cf (110 ns).
 
 ![AOUT step at 1 pF and 5 pF](plots/rise_tt.png)
 
@@ -179,15 +190,23 @@ corner are below, from the wake bench (EN at 0.1 us; times after EN, the worse o
 
 | phase | tt | ss_1p08_m20 | budget |
 |---|---|---|---|
-| slowest bias line within 1 % | 0.32 us | 0.47 us | 0.1 us (tt), 0.2 us |
-| reset released | 0.48 us | 0.54 us | |
-| READY | 1.78 us | 1.84 us | 1 us (stretch), 2 us |
+| slowest bias line within 1 % | 0.33 us | 0.50 us | 0.1 us (tt), 0.2 us |
+| reset released | 0.48 us | 0.58 us | |
+| READY | 1.78 us | 1.88 us | 1 us (stretch), 2 us |
 
 The logic holds the reset for at least 450 ns and until four decisions in a row, alternating
 codes 0 and 63, find the baseline inside the DAC's range (at most 1 us). Coarse searches repeat
 until two agree within 1 LSB, a fixed wait follows, then a final search and two vote rounds of 32
 decisions dithered over C-1..C+2, the second centred on the first one's estimate. With cal_en
 low the trim stays at code 32 and READY comes at the settle bound.
+
+After READY the bench checks what the wake-up left. From 2.1 us it ramps dVth from -0.7 to
++0.7 mV in 0.04 mV steps, a step a cycle, and takes the trip point where HIT's share of the
+ramp's decisions crosses one half (at most 0.55 mV from balance; 0.00 to 0.28 mV over the ten
+cases); AOUT over the vote must lie within 0.1 mV of AOUT just before the ramp (at most
+0.032 mV). A
+1.5 ke- pulse at 2.52 us must not fire and a 15 ke- pulse at 2.65 us must, with no hit from
+READY to that pulse outside the ramp (rows hit_15k and false_hits).
 
 ![wake-up timeline](plots/wake_tt.png)
 
@@ -199,12 +218,18 @@ transient, and finds each trip point with a servo on dVth:
 
 | figure | value |
 |---|---|
-| raw offset at AOUT, channel against replica | 2.65 mV sigma |
-| threshold dispersion before calibration (code 32) | 4278 e- rms |
-| threshold dispersion after calibration | 230 e- rms |
-| calibrated trip point from balance | 0.34 LSB rms (none beyond 1 LSB) |
-| LSB at AOUT | 0.405 mV (0.386-0.427 over the samples) |
-| noise at AOUT: below and above 5 MHz, comparator | 165, 192, 363 uV rms |
+| raw offset at AOUT, channel against replica | 2.39 mV sigma |
+| threshold dispersion before calibration (code 32) | 3920 e- rms |
+| threshold dispersion after calibration | 250 e- rms |
+| calibrated trip point from balance | 0.38 LSB rms (none beyond 1 LSB) |
+| LSB at AOUT | 0.405 mV (0.389-0.425 over the samples) |
+| noise at AOUT: below and above 5 MHz, comparator | 101, 186, 365 uV rms (sample 1) |
+
+The figures are from the run that section 4 names. A sample costs 82800-87800 ngspice iterations
+(147-177 s of analysis on one core), against the project's row of 60000 (section 12). The
+calibration run starts awake with the reset on and runs the logic's whole sequence; a servo on
+dVth after READY finds the calibrated trip point, noise-free, with its current off for 2 ns about
+each decision.
 
 The model (section 10) extends the record. `make dispersion-model` draws 1000 channels' raw
 offsets from the 24 samples' mean and sigma and runs each one's wake-up with its own noise
@@ -212,27 +237,29 @@ seed (doc/dispersion_model.md, where the run is named):
 
 | figure | 24 transistor samples | 1000 model channels |
 |---|---|---|
-| threshold dispersion before calibration (e- rms) | 4278 | 4242 |
-| threshold dispersion after calibration (e- rms) | 230 | 261 |
+| threshold dispersion before calibration (e- rms) | 3920 | 3891 |
+| threshold dispersion after calibration (e- rms) | 250 | 247 |
 
-The model's calibrated error has a sigma of 0.40 LSB (0.34 LSB rms in the transistor samples)
+The model's calibrated error has a sigma of 0.38 LSB (0.38 LSB rms in the transistor samples)
 and a mean of +0.15 LSB. The vote rounds its estimate half up, and a shift common to every
-channel is taken up by dVth. Every model channel reached READY inside the
-DAC's range. One of the 24 transistor samples was run again with reltol 1e-3 after a solver stall
-at a decision (named on its line in the run).
+channel is taken up by dVth. Every model channel reached READY inside the DAC's range. One of
+the 24 transistor samples (sample 3) was run again with reltol 1e-3 after a solver stall at a
+decision during the search (named on its line in the run).
 
 ## 9. Power and area
 
-Active power is the channel's supply after READY with the trim at code 32 (power bench, tt):
-4.29 mW, the logic's first clock gate and its load on the running clock included. In sleep the
-channel draws 2.68 uA at ff_1p32_85 (1.25 uA at tt) with CLK running. The kit's clock gate,
-simulated from its transistor netlist on that clock, is about 1.4 uA of it: the same corner gave
-1.25 uA without the gate (CI run of commit c3bd753).
+Active power is the channel's supply over 200 ns after READY with the trim at code 32 (power
+bench, tt): 4.68 mW, the logic's first clock gate and its load on the running clock included;
+the follower's 0.65 mA is 0.78 mW of it. In sleep the channel draws 3.25 uA at ff_1p32_85
+(1.21 uA at tt) with CLK running, against 2.70 uA in the make test run of commit 09c4e98, before
+the follower was widened and shortened (section 11.3). The kit's clock gate, simulated from its
+transistor netlist on that clock, is about 1.4 uA of it: the same corner gave 1.25 uA without the
+gate (CI run of commit c3bd753).
 
 The logic's own power comes from the stock flow (flow bench, OpenSTA at typ with its default
 activity, every flop clocked as during the calibration): 1.53 mW, 0.54 mW of it the clock. After READY a second clock
 gate stops the sequencer, and only the synchroniser's two flops and the gates see the clock. Its
-leakage at the slow 125 C Liberty is 0.80 uA (0.86 uW), beside the channel's 2.68 uA. The kit has
+leakage at the slow 125 C Liberty is 0.80 uA (0.86 uW), beside the channel's 3.25 uA. The kit has
 no Liberty at 85 C, so this figure stands for the gated flops in sleep as the architecture asks;
 it is an estimate at ff_1p32_85, not a strict bound, since the fast process leaks more at a lower
 temperature.
@@ -241,7 +268,7 @@ The areas are below:
 
 | block | area | source |
 |---|---|---|
-| core (charge amplifier and third stage) | 163.0 x 112.6 um (18357 um2) | `layout/core.tcl`, signoff/core.toml |
+| core (charge amplifier and third stage) | 163.0 x 138.1 um (22506 um2) | `layout/core.tcl`, signoff/core.toml |
 | logic, standard cells | 14209 um2 (1150 cells, 78 flops) | flow bench |
 | logic, placed core / die | 23515 / 36493 um2 | flow bench |
 
@@ -265,32 +292,33 @@ The model bench (`benches/model.tcl`) measures every parameter at the run's corn
 transistors, with the core extracted: the open-loop transfers x2/in (Miller pair) and CSAOUT/x2
 (third stage) for each code from one AC analysis with the loop closed, Rf, Cf and Cin from the
 input node, the follower's gain and pole, the noise at AOUT below and above 5 MHz with the slow
-part's corner, the comparator's LSB, range and own noise. At tt, 1 pF (CI run of commit a74943f):
+part's corner, the comparator's LSB, range and own noise. At tt, 1 pF (the run that section 4
+names):
 
 | code | A3 | CSAOUT pole (MHz) | gm1/(2 pi Cc) (MHz) |
 |---|---|---|---|
-| 0 | 1.775 | 527 | 606 |
-| 1 | 2.141 | 499 | 604 |
-| 2 | 2.416 | 487 | 603 |
-| 3 | 2.632 | 483 | 601 |
-| 4 | 2.804 | 482 | 600 |
-| 5 | 2.946 | 481 | 599 |
-| 6 | 3.065 | 482 | 599 |
-| 7 | 3.165 | 482 | 598 |
+| 0 | 1.775 | 594 | 613 |
+| 1 | 2.141 | 558 | 611 |
+| 2 | 2.416 | 542 | 610 |
+| 3 | 2.632 | 536 | 608 |
+| 4 | 2.804 | 534 | 607 |
+| 5 | 2.946 | 533 | 607 |
+| 6 | 3.065 | 533 | 606 |
+| 7 | 3.165 | 534 | 605 |
 
-The other parameters at tt: A12 224, nulling zero 2024 MHz, Rf 550 kOhm, Cf 204.8 fF, Cin
-0.595 pF (beta 0.114 at 1 pF, crossover 122 MHz), follower gain 0.844 with a pole at 773 MHz, LSB
-0.402 mV, range -12.89 / +12.50 mV, comparator noise 362 uV, noise at AOUT 165 uV below 5 MHz
-(corner 3.0 MHz) and 194 uV above. The model's rise at 1 pF, code 0, against the transistors'
-from the same bench:
+The other parameters at tt: A12 224, nulling zero 2142 MHz, Rf 550 kOhm, Cf 204.6 fF, Cin
+0.591 pF (beta 0.114 at 1 pF, crossover 124 MHz), follower gain 0.831 with a pole at 1594 MHz,
+LSB 0.403 mV, range -12.91 / +12.51 mV, comparator noise 362 uV, noise at AOUT 101 uV below
+5 MHz (corner 1.50 MHz) and 189 uV above. The model's rise at 1 pF, code 0, against the
+transistors' from the same bench:
 
 | corner | transistors (ns) | model (ns) | error |
 |---|---|---|---|
-| tt | 2.338 | 2.232 | 4.5 % |
-| ss_1p08_m20 | 2.389 | 2.236 | 6.4 % |
-| ss_1p08_85 | 2.733 | 2.594 | 5.1 % |
-| ff_1p32_m20 | 2.019 | 1.940 | 3.9 % |
-| ff_1p32_85 | 2.399 | 2.373 | 1.1 % |
+| tt | 2.288 | 2.184 | 4.5 % |
+| ss_1p08_m20 | 2.369 | 2.205 | 6.9 % |
+| ss_1p08_85 | 2.682 | 2.553 | 4.8 % |
+| ff_1p32_m20 | 1.977 | 1.885 | 4.7 % |
+| ff_1p32_85 | 2.323 | 2.314 | 0.4 % |
 
 The model reads about 5 % fast: it keeps one pole for each of CSAOUT and the follower, and the
 follower's gain falls faster above 200 MHz than one pole gives.
@@ -299,8 +327,9 @@ follower's gain falls faster above 200 MHz than one pole gives.
 
 Each block is one hand-written SPICE subcircuit in `blocks/`. The sections below give the
 budgets of the architecture beside the figures measured. Every figure names the bench that made
-it; the runs are `signoff sim signoff/nuthatch.toml BENCH` on 2026-12-23 at the five corners
-unless a corner is named, with the sources of that day, which the blocks have kept since.
+it; the runs are `signoff sim signoff/nuthatch.toml BENCH` at the five corners unless a corner is
+named. Each section names its runs: those of the discriminator and the DAC are of 2026-12-23,
+whose sources these blocks have kept since; those that include the shifter are of 2026-12-24.
 
 ### 11.1. Signal path operating point
 
@@ -329,14 +358,14 @@ resistance against 1/gm2 = 154 Ohm at ss_1p08_85.
 
 The core's own configuration, `signoff/core.toml`, judges the drawn core alone: its rise at
 CSAOUT (core_rise bench, 1 pF, code 0, extracted), the kit's DRC deck, netgen LVS and the area.
-Its figures are those of the CI run that section 4 names; that configuration
+Its figures are those of the run that section 4 names; that configuration
 simulates signoff's own extraction, one instance a finger. The channel's benches simulate
 `layout/extract.tcl`'s extraction of the same GDS with parallel fingers merged, which carries one
 finger's diffusion areas for the group and so reads the rise about 7 % slower (doc/failures.md,
 entry 15).
 
 The core alone contributes 0.84 mV sigma of raw offset at AOUT (offset bench, `--at sampled=2`,
-tt, 24 samples); section 11.6 gives every block.
+tt, 24 samples, sources of commit f5d16cd); section 11.6 gives every block.
 
 ### 11.3. Shifter
 
@@ -363,12 +392,14 @@ of 2026-12-24 on the sources of commit 83ff25d):
 
 The follower's current is twice the architecture's 0.3 mA: the follower's and the sink's
 channel noise were most of the shifter's own share of ENC, and both fall as the follower's gm
-rises (doc/failures.md, entry 25). The share is in section 5 (SHFIG).
+rises (doc/failures.md, entry 25). Their share is in section 5: 20-33 e- over the corners against
+35 e-.
 
 ### 11.4. Bias
 
-The bias_match bench (tt, 24 samples) reads each line of a sampled bias with a mismatch-free copy
-of the line's user, against the same copy on a mismatch-free bias:
+The bias_match bench (tt, 24 samples; run of 2026-12-24 on the sources of commit f5d16cd) reads
+each line of a sampled bias with a mismatch-free copy of the line's user, against the same copy
+on a mismatch-free bias:
 
 | line error, sigma | figure |
 |---|---|
@@ -377,13 +408,13 @@ of the line's user, against the same copy on a mismatch-free bias:
 | vbdac (DAC unit) | 0.76 % |
 | preamplifier gm (vbpre) | 1.97 % |
 | LSB | 1.83 % |
-| AOUT, bias alone sampled | 0.32 mV |
-| AOUT, shifter alone sampled | 0.96 mV |
-| AOUT, both sampled | 0.75 mV |
+| AOUT, bias alone sampled | 0.35 mV |
+| AOUT, shifter alone sampled | 0.85 mV |
+| AOUT, both sampled | 1.01 mV |
 
 The start-up of every line from sleep is the wake bench's: it prints the time each line's unit
 current takes to come within 1 % of its final value, and bias_started (the row bias_startup).
-Those figures are in section 7, from the CI run.
+Those figures are in section 7, from the run that section 4 names.
 
 ### 11.5. Discriminator and DAC
 
@@ -426,44 +457,60 @@ latch's offset; it is in the raw offset that the calibration removes.
 ### 11.6. Raw offset by block
 
 The offset bench draws mismatch in the blocks chosen by `--at sampled=N` and reads the static
-trip point of the channel against a mismatch-free replica (tt, 24 samples each):
+trip point of the channel against a mismatch-free replica (tt, 24 samples each; shifter, core
+and all blocks rerun on 2026-12-24 on the sources of commit f5d16cd, the others from the runs of
+2026-12-23, whose blocks have not changed since):
 
 | blocks sampled | raw offset sigma at AOUT (mV) |
 |---|---|
 | bias (sampled=1) | 0.59 |
 | core (sampled=2) | 0.84 |
-| shifter (sampled=4) | 1.00 |
+| shifter (sampled=4) | 0.83 |
 | disc (sampled=8) | 1.27 |
 | dac (sampled=16) | 0.04 |
-| all (sampled=31) | 1.87 |
+| all (sampled=31) | 1.71 |
 
 The budget is 2.7 mV sigma for all blocks together, so that 4 sigma fits the DAC's smallest
-range (31 LSB of 0.357 mV at ff_1p32_m20, 11.1 mV); the channel reads 1.87 mV here, a static
+range (31 LSB of 0.357 mV at ff_1p32_m20, 11.1 mV); the channel reads 1.71 mV here, a static
 balance of the preamplifier. The threshold bench's clocked raw trip point, which adds the latch's
-own offset, gives 2.64 mV sigma (CI run of commit c3bd753, 24 samples), within the budget. The core is its
-schematic with estimated wire loads here, as in the threshold bench, so that S1 draws one
-mismatch for each of its eight devices. The same runs print the offset that a sampled replica
-would add: 1.53 mV sigma (sampled=31), for the datasheet's VTH setting.
+own offset, gives 2.39 mV sigma (the run that section 4 names, 24 samples), within the budget.
+The core is its schematic with estimated wire loads here, as in the threshold bench, so that S1
+draws one mismatch for each of its eight devices. The same runs print the offset that a sampled
+replica would add: 1.37 mV sigma (sampled=31), for the datasheet's VTH setting.
 
 ## 12. Verification and open items
 
-Four planted faults, each a patch applied to a copy (`tests/faults/`), are caught in the CI run:
-the third stage's sleep pull-up left out (sleep_current, 1.7 mA), Cc drawn with eight units in
-schematic and layout (rise_1p, 5.46 ns at ss_1p08_85; and the model's row model_tr, 4.84 ns), a
-dummy finger of S1 with its gate on IN in the layout alone (lvs), and the SAR's bit 5 on the wrong
-comparator polarity (logic_bench, 55 failures). The follower power-down fault is not caught: this
-follower's gate sits at 0 V in sleep with or without the switch, so no figure moves.
+Four planted faults, each a patch applied to a copy (`tests/faults/`), are caught in the run that
+section 4 names: the third stage's sleep pull-up left out (sleep_current, 1.7 mA), Cc drawn with
+eight units in schematic and layout (rise_1p, 5.41 ns at ss_1p08_85; and the model's row
+model_tr, 4.80 ns), a dummy finger of S1 with its gate on IN in the layout alone (lvs), and the
+SAR's bit 5 on the wrong comparator polarity (logic_bench, 55 failures). The follower power-down
+fault is not caught: this follower's gate sits at 0 V in sleep with or without the switch, so no
+figure moves.
 
-The project's own rows hold the blocks' budgets. These are missed and stand in
-`signoff/pending`, each with its figure:
+The project's own rows hold the blocks' budgets. These are met in the same run:
 
 | row | budget | figure | at |
 |---|---|---|---|
-| shifter_noise | <= 50 e- | 198 e- | ff_1p32_85 |
-| bias_lines_tt, bias_lines | 0.1 us at tt, 0.2 us | 0.32 us, 0.47 us | tt, ss_1p08_m20 |
+| shifter_noise: ENC at AOUT and CSAOUT in quadrature | <= 50 e- | 23 e- | ss_1p08_85 |
+| noise_shifter_own: the shifter's and follower's devices | <= 35 e- | 33 e- | ss_1p08_85 |
+| noise_bias_lines | <= 40 e- | 15 e- | ff_1p32_85 |
+| noise_line_filter | <= 30 e- | 27 e- | ff_1p32_85 |
+| enc_5p: ENC at 5 pF, code 7 | <= 450 e- | 374 e- | tt |
+| preamp_gain | 6-10 | 6.06-6.72 | every corner |
+| model_tr: the model's own rise at 1 pF | <= 4 ns | 2.55 ns | ss_1p08_85 |
+
+These are missed and stand in `signoff/pending`, each with its figure and reason:
+
+| row | budget | figure | at |
+|---|---|---|---|
+| bias_lines_tt, bias_lines | 0.1 us at tt, 0.2 us | 0.33 us, 0.50 us | tt, ss_1p08_m20 |
 | dac_range_low, dac_range_high | >= 12.5 mV | 11.43, 11.07 mV | ff_1p32_m20 |
 | preamp_gain_crossing | 6-10 | 5.98 | ff, 85 C, 1.08 V |
-| threshold_time | <= 120 s a sample | 159-231 s | tt |
+| threshold_time: ngspice iterations a sample | <= 60000 | 82825-87770 | tt |
 
 The bias lines still settle before the reset ends (bias_startup), 31 LSB still cover 4 sigma of
-the raw offset, and the LSB and pole stay in their windows at the crossing.
+the raw offset, and the LSB and pole stay in their windows at the crossing. The run took
+153 CPU-minutes, over the project's 150 [S5] (doc/failures.md, entry 28), and at one corner
+crossing the wake bench's 5 pF baseline drift sits on its 0.1 mV bound (doc/crossings.md;
+doc/failures.md, entry 29).

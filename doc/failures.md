@@ -293,3 +293,40 @@ so and gives no figure.
   it inside the latch's own regeneration.
 - Fix: the servo reads a copy of HIT through 0.3 ns (`benches/threshold.tcl`); sample 2 then ran
   without a stall.
+
+## 28. CI over its 150 CPU-minutes (three attempts; still open)
+- What: `make test`, the command that CI runs, took 272 CPU-minutes at commit fda47ad (CI run
+  on a clean clone) against the 150 that let it land on a two-core machine [S5].
+- Cause: two benches simulate the logic's whole wake-up sequence on the full channel, a
+  threshold sample each of 24 at tt and a wake case each of ten; at ~2 ms an iteration
+  (~400 MOS) they are two thirds of the run.
+- Attempt 1 (commit 09c4e98): the threshold sample restructured (entry 26, attempt 1): 225.6
+  CPU-minutes (make test at that commit, 8 cores, 35.7 minutes).
+- Attempt 2 (commit 83ff25d): the kit's buffers on the channel's inputs replaced by driver
+  resistances (entry 26, attempt 2) and the wake bench's trip ramp moved before the pulses, so
+  that no recovery from the 15 ke- pulse precedes it: 168.8 CPU-minutes (make test, 29.7
+  minutes).
+- Attempt 3 (commit f5d16cd): the power bench averages 200 ns of activity in place of 500 ns,
+  the wake bench's pulses 130 ns apart, the threshold servo free of its stall: 153.1
+  CPU-minutes (make test, 28.7 minutes). By bench (each run's span, one core each): threshold
+  67 minutes, wake 30, the planted faults 27, power 8.6, the flow 7.2, model 6.3, stability 5.9,
+  noise 4.5, rise 2.1.
+- Open: the shorter sequence of the fast wake-up (architecture.md, wake-up timeline) shortens
+  both benches; the model bench's sweep step was tried at 4 mV in place of 1 mV and saved
+  nothing (78 s against 79 s at tt), so it stays.
+
+## 29. The 5 pF baseline drift on its bound at one crossing (wake bench; still open)
+- What: at ss_1p08_85_rcbcs (slow transistors, bcs passives, 1.08 V, 85 C), the 5 pF case's
+  baseline moved by 0.100 mV between the vote and the trip ramp, on the wake bench's 0.1 mV
+  bound, so the case reads t_ready 999; the 1 pF case reads 0.077 mV, ff_1p32_m20_rcwcs 0.093 mV
+  (make crossings on the sources of commit f5d16cd). The five corners give at most 0.032 mV
+  (make test run of the same commit).
+- Cause: not run down. The likely one: the follower's gate is left on RB after the hold, and with
+  RB at 1 MOhm and Cb at 5.3 pF (entry 25) whatever ls still lacks at the hold's end, and the
+  offset that the gates' leakage builds across RB (entry 21), settle with ~5 us in place of
+  ~2 us, through the vote. The same command gave 0.01-0.06 mV on commit 34b9923 (RB 500 kOhm,
+  Cb 4.4 pF, the first follower).
+- Fix: none yet. RB back to 500 kOhm would raise the shifter's own noise at ss_1p08_85 by about
+  1.5 e- (32.8 e- now, against 35 e-; an estimate from RB's and the shift source's parts in the
+  noise bench, not run); a longer hold lets Cb recharge further before ls is left on RB. Neither
+  was run here.
