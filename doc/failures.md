@@ -278,7 +278,8 @@ so and gives no figure.
   quarter of the calibration run's iterations at its edges (102492 against 77327, sample 1 at
   tt), and the twelve buffers' 48 MOS ~18 % to each iteration's load (400 ns parts of that run).
   Every digital input now comes through a periphery driver's output resistance (200 ohm on CLK,
-  300 ohm on the others, `benches/drivers.inc`): 86400-88100 a sample at tt.
+  300 ohm on the others, `benches/drivers.inc`): 86400-88100 a sample at tt (two samples,
+  signoff sim), and 82825-87770 over the 24 samples of the make test run of commit f5d16cd.
 - Attempt 3: solver settings on sample 1's calibration run (hand runs, not kept): tmax 1 ns,
   vntol 1e-5 with abstol 1e-11, 200 ps clock edges, the noise sources off: 100800-103400
   iterations against 104300, nothing worth a figure's accuracy.
@@ -287,12 +288,16 @@ so and gives no figure.
 
 ## 27. A near-balanced decision stalled the threshold bench's servo
 - What: with the drivers of entry 26, sample 2 at tt stopped at 1.846 us, 75 ns into the servo
-  after READY ("timestep too small"); its retry at reltol 1e-3 left the calibrated trip point 1.07 LSB off, where the run
-  without a stall gives 0.15 LSB.
-- Cause: the servo's current took the sign of HIT directly, so a near-balanced decision flipped
-  it inside the latch's own regeneration.
-- Fix: the servo reads a copy of HIT through 0.3 ns (`benches/threshold.tcl`); sample 2 then ran
-  without a stall.
+  after READY ("timestep too small"); its retry at reltol 1e-3 left the calibrated trip point
+  1.07 LSB off, where the run without a stall gives 0.15 LSB.
+- Cause: the servo's current still changed 0.5 ns after a decision, inside the latch's
+  regeneration; near balance (the servo's sixth step) the solver could not follow.
+- Attempt: the servo read a copy of HIT through 0.3 ns. Sample 2 then ran, but sample 6 stopped
+  at the same step (1.845 us) in the make test run of commit 83ff25d.
+- Fix: each step's current flows from 26 to 34 ns after READY's edge (plus 10 ns a step) and is
+  zero for 2 ns about each decision (`benches/threshold.tcl`). No sample stalled in the servo in
+  the make test run of commit f5d16cd; sample 3 stalled earlier, in the search at 0.645 us, and
+  ran again at reltol 1e-3 (0.83 LSB), as the bench's retry does.
 
 ## 28. CI over its 150 CPU-minutes (three attempts; still open)
 - What: `make test`, the command that CI runs, took 272 CPU-minutes at commit fda47ad (CI run
