@@ -7,7 +7,7 @@ RG ?= 0
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl wake enc enc-map plots test core-layout core-png crossings model-check dispersion-model unit clean
+.PHONY: all rtl wake enc enc-map plots test core-layout core-png crossings model-check dispersion-model logic-cases wake-mismatch unit clean
 
 all: rtl
 
@@ -28,6 +28,12 @@ wake:
 	@tclsh scripts/check_args.tcl corner "$(CORNER)"
 	@$(MAKE) --no-print-directory rtl
 	tclsh scripts/wake.tcl "$(CORNER)"
+
+# The wake-up at ss_1p08_m20 over 8 mismatch samples, four at a time, into doc/wake_mismatch.md;
+# exits 1 if a sample's READY comes later than 1.5 us after EN.
+wake-mismatch: build/layout/core.gds
+	@$(MAKE) --no-print-directory rtl
+	tclsh scripts/wake_mismatch.tcl
 
 # .noise at the input, ENC with a 20 ns CR-RC weighting, at one pixel capacitance and Rg code (tt).
 enc:
@@ -95,6 +101,10 @@ RUN ?= build/signoff/nuthatch
 RUN_NAME ?= the signoff run in $(RUN)
 dispersion-model: build/layout/core.gds
 	tclsh scripts/dispersion_model.tcl $(RUN) "$(RUN_NAME)"
+
+# The logic bench's sample streams in tests/cases, from the RTL (rerun after a count changes).
+logic-cases:
+	tclsh scripts/logic_cases.tcl
 
 # Known answers for the project's own measurement code (tcltest).
 unit:

@@ -1,8 +1,8 @@
 # ---------------------------------------------------------------------------
 # wake.tcl  Wake-up, calibration and hits of the whole channel
 # ---------------------------------------------------------------------------
-# Figures: t_ready_us, hit_15k, false_hits, bias_started, bias_line_us (each the worse of two
-# cases).
+# Figures: t_ready_us, hit_15k, false_hits, bias_started, bias_line_us, tail_mv (each the worse
+# of two cases).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set dir $::env(SIGNOFF_DIR)
@@ -14,17 +14,20 @@ logic_setup $root $dir wake
 # ---------------------------------------------------------------------------
 # The trip ramp comes right after READY's window, and the two pulses after it: the baseline then
 # needs no recovery from the 15 ke- pulse before the ramp, and each case ends 50 ns after it.
+# The logic's own bound puts READY at most 125 cycles after EN (reset 60, settling 24, search 6,
+# vote 32, synchroniser 3), at 1.35 us; the window ends 100 ns later.
 set t_en       100e-9
-set t_settled  2090e-9
-set t_ramp     2100e-9
+set t_settled  1440e-9
+set t_ramp     1450e-9
 set ramp_from  -0.7e-3
 set ramp_step  0.04e-3
 set ramp_n     35
 set t_ramp_end [expr {$t_ramp + ($ramp_n + 1) * 10e-9}]
-set t_small    2520e-9
-set t_big      2650e-9
+set t_small    1870e-9
+set t_big      2000e-9
 set t_stop     [expr {$t_big + 50e-9}]
-set vote_time  640e-9
+set vote_time  320e-9
+set t_tail     200e-9
 set drift_max  0.1e-3
 set trip_max   0.55e-3
 set stdcells   $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -169,7 +172,7 @@ proc run {name} {
 # left lies more than trip_max from balance (1 LSB at the window's top, 0.45 mV, plus drift_max:
 # without noise the vote resolves no finer than 1 LSB).
 proc analyse {label cd code} {
-    global dir t_en t_big t_settled t_ramp t_ramp_end ramp_from ramp_step ramp_n vote_time drift_max trip_max probes
+    global dir t_en t_big t_settled t_ramp t_ramp_end ramp_from ramp_step ramp_n vote_time drift_max trip_max probes t_tail
     set vrep [replica ${label}_replica $cd $code]
     deck $label $cd $code $vrep
     set rows [run $label]
@@ -178,12 +181,14 @@ proc analyse {label cd code} {
     foreach {line dev w l ng drain} $probes { lappend lines $line }
 
     # columns: time hit ready rst d0..d5 aout vth (0-11), then one probe current a line
-    set t_ready -1; set t_rst -1; set k_ready -1; set code_ready -
+    set t_ready -1; set t_rst -1; set k_ready -1; set code_ready -; set t_sync -1
     set hit {}
     set k 0
     foreach r $rows {
         lassign $r t h rdy rs d0 d1 d2 d3 d4 d5
         lappend hit [expr {$h > $half}]
+        # the synchroniser's end: the reset's first code (0 or 63) in place of code 32
+        if {$t_sync < 0 && $t > $t_en && !($d5 > $half && $d4 < $half)} { set t_sync $t }
         if {$t_rst < 0 && $t > $t_en + 20e-9 && $rs < $half} { set t_rst $t }
         if {$t_ready < 0 && $rdy > $half} {
             set t_ready $t; set k_ready $k
@@ -192,8 +197,8 @@ proc analyse {label cd code} {
         incr k
     }
 
-    # bias lines: the time after which each unit current stays within 1 % of its value at 2.0 us
-    set k_final [expr {int(round(2.0e-6 / 10e-9))}]
+    # bias lines: the time after which each unit current stays within 1 % of its value at t_settled
+    set k_final [expr {int(round($t_settled / 10e-9))}]
     set started 1
     set slowest 0.0
     set line_times {}
@@ -203,7 +208,7 @@ proc analyse {label cd code} {
         set t_in -1
         foreach r $rows {
             set t [lindex $r 0]
-            if {$t < $t_en || $t > 2.0e-6} continue
+            if {$t < $t_en || $t > $t_settled} continue
             set ok [expr {abs([lindex $r $idx] - $final) <= 0.01 * abs($final)}]
             if {$ok && $t_in < 0} { set t_in $t }
             if {!$ok} { set t_in -1 }
@@ -212,6 +217,15 @@ proc analyse {label cd code} {
         if {$t_in < 0 || $t_rst < 0 || $t_in >= $t_rst} { set started 0 }
         set slowest [expr {$t_in < 0 ? 999.0 : max($slowest, ($t_in - $t_en) * 1e6)}]
         lappend line_times "$line [expr {$t_in < 0 ? {never} : [format %.3f [expr {($t_in - $t_en) * 1e6}]]}]"
+    }
+
+    # the release's tail: AOUT t_tail after RST falls against AOUT at t_settled
+    set k_settled [expr {int(round($t_settled / 10e-9))}]
+    if {$t_rst < 0} {
+        set tail 999.0
+    } else {
+        set k_tail [expr {int(round(($t_rst + $t_tail) / 10e-9))}]
+        set tail [expr {abs([lindex $rows $k_tail 10] - [lindex $rows $k_settled 10]) * 1e3}]
     }
 
     set k_big [expr {int(round($t_big / 10e-9))}]
@@ -235,13 +249,13 @@ proc analyse {label cd code} {
         set after [expr {[lindex $hit $k_big+1] || [lindex $hit $k_big+2] || [lindex $hit $k_big+3]}]
         set hit_15k [expr {$k_ready < $k_big && !$before && $after ? 1 : 0}]
 
-        # baseline: AOUT over the vote (the 64 cycles before READY) against AOUT at t_settled
+        # baseline: AOUT over the vote (the 32 cycles before READY) against AOUT at t_settled
         set k_vote [expr {$k_ready - int(round($vote_time / 10e-9))}]
         set sum 0.0; set n 0
         for {set j $k_vote} {$j < $k_ready} {incr j} {
             set sum [expr {$sum + [lindex $rows $j 10]}]; incr n
         }
-        set drift [expr {$sum / $n - [lindex $rows [expr {int(round($t_settled / 10e-9))}] 10]}]
+        set drift [expr {$sum / $n - [lindex $rows $k_settled 10]}]
         if {abs($drift) > $drift_max} { set t_ready_us 999 }
         set drift [format %.3f [expr {$drift * 1e3}]]
 
@@ -259,8 +273,8 @@ proc analyse {label cd code} {
         }
     }
     set retried [lsearch -all -inline -glob $::retried "$label *"]
-    puts "case Cd ${cd}p code $code: EN 0.100 us; bias lines within 1 % (us after EN): [join $line_times {, }]; reset released [format %.3f [expr {$t_rst * 1e6}]] us; READY [expr {$t_ready < 0 ? {never} : [format %.3f [expr {$t_ready * 1e6}]]}] us, code $code_ready; baseline drift after the vote $drift mV; trip point $trip mV from balance; hit_15k $hit_15k; false hits $false_hits; t_ready $t_ready_us us[expr {[llength $retried] ? "; run again after a solver stall: [join $retried {, }]" : {}}]"
-    return [list $t_ready_us $hit_15k $false_hits $started $slowest]
+    puts "case Cd ${cd}p code $code: EN 0.100 us; synchroniser [expr {$t_sync < 0 ? {never} : [format %.0f [expr {($t_sync - $t_en) * 1e9}]]}] ns; bias lines within 1 % (us after EN): [join $line_times {, }]; reset released [format %.3f [expr {$t_rst * 1e6}]] us, tail [format %.3f $tail] mV 200 ns later; READY [expr {$t_ready < 0 ? {never} : [format %.3f [expr {$t_ready * 1e6}]]}] us, code $code_ready; baseline drift after the vote $drift mV; trip point $trip mV from balance; hit_15k $hit_15k; false hits $false_hits; t_ready $t_ready_us us[expr {[llength $retried] ? "; run again after a solver stall: [join $retried {, }]" : {}}]"
+    return [list $t_ready_us $hit_15k $false_hits $started $slowest $tail]
 }
 
 set r1 [analyse wake_1p 1 0]
@@ -270,3 +284,4 @@ puts "hit_15k = [tcl::mathfunc::min [lindex $r1 1] [lindex $r5 1]]"
 puts "false_hits = [tcl::mathfunc::max [lindex $r1 2] [lindex $r5 2]]"
 puts "bias_started = [tcl::mathfunc::min [lindex $r1 3] [lindex $r5 3]]"
 puts "bias_line_us = [format %.3f [tcl::mathfunc::max [lindex $r1 4] [lindex $r5 4]]]"
+puts "tail_mv = [format %.4f [tcl::mathfunc::max [lindex $r1 5] [lindex $r5 5]]]"

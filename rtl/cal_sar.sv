@@ -4,19 +4,20 @@
 
 `timescale 1ns / 1ps
 
-// Counts are in CLK cycles of 10 ns.  RST_MIN holds the reset until the load
-// line, bypassed while RST is high, has settled; SETTLE_EXTRA is two Rf*Cf at
-// ss_1p08_m20; each vote round is 32 decisions, two rounds span four Rf*Cf, so
-// that the slow part of Rf's noise is averaged as well as the fast part.
+// Counts are in CLK cycles of 10 ns.  RST_MIN holds the reset until the bias
+// lines and the filters bypassed while RST is high have settled and a 5 pF IN
+// is charged; SETTLE_MAX bounds the release's tail at about Rf*Cf at
+// ss_1p08_m20; each vote round is 16 decisions, and the two rounds span two
+// Rf*Cf at ss_1p08_m20, so that the slow part of Rf's noise is averaged too.
 module cal_sar #(
-    parameter int RST_MIN      = 45,
+    parameter int RST_MIN      = 30,
     parameter int RST_OK_N     = 4,
-    parameter int RST_MAX      = 100,
+    parameter int RST_MAX      = 60,
     parameter int AGREE_TOL    = 1,
-    parameter int SEARCH_GAP   = 6,
-    parameter int SETTLE_EXTRA = 30,
-    parameter int SETTLE_MAX   = 60,
-    parameter int VOTE_LOG2M   = 3
+    parameter int SEARCH_GAP   = 3,
+    parameter int SETTLE_EXTRA = 2,
+    parameter int SETTLE_MAX   = 24,
+    parameter int VOTE_LOG2M   = 2
 ) (
     input  logic       clk,
     input  logic       en,

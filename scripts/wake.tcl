@@ -17,7 +17,7 @@ foreach line [split $text \n] {
     if {[regexp {^case (.*)$} $line -> rest]} {
         foreach part [split $rest ";"] { puts "  [string trim $part]" }
     }
-    if {[regexp {^(t_ready_us|hit_15k|false_hits|bias_started|bias_line_us) = } $line]} { puts $line }
+    if {[regexp {^(t_ready_us|hit_15k|false_hits|bias_started|bias_line_us|tail_mv) = } $line]} { puts $line }
 }
 
 # Rows: only a binding row of the specification fails the target

@@ -1,8 +1,9 @@
 # ---------------------------------------------------------------------------
 # logic.test  Known answers for the logic bench's own measurements
 # ---------------------------------------------------------------------------
-# The .seq cases are sample streams of tb_logic (+dump) on the good RTL, on the SAR
-# polarity fault (logic_bit5), and good streams with one planted change each (the others).
+# The .seq cases are written by scripts/logic_cases.tcl (make logic-cases): sample streams of
+# tb_logic (+dump) on the good RTL, on the SAR polarity fault (logic_bit5), and the quiet
+# stream with one planted change each (the others).
 
 package require tcltest
 namespace import tcltest::*
@@ -63,18 +64,18 @@ proc ref_case {name} {
 }
 
 # Balance at 32 - 2.30 mV / 0.40 mV = 26.25 without noise: the search ends at 26
-# (32, 16, 24, 28, 26, 27), the vote sees HIT at 27 and 28 only, 16 of 32 twice: 27.
+# (32, 16, 24, 28, 26, 27), the vote sees HIT at 27 and 28 only, 8 of 16 twice: 27.
 test ref-quiet {a noiseless wake-up: search 26, code 27, no failure} -body {
     set r [ref_case logic_quiet]
     lmap k {failures wakes search code} { dict get $r $k }
 } -result {0 1 26 27}
 
-# HIT = 1 once the baseline is up: never in range, so the reset runs to 100 decisions;
+# HIT = 1 once the baseline is up: never in range, so the reset runs to 60 decisions;
 # every search ends at 0 and the vote, clipped at 0, gives 0.
 test ref-rail-hi {a railed baseline: reset to its bound, code 0} -body {
     set r [ref_case logic_rail_hi]
     lmap k {failures reset_decisions search code} { dict get $r $k }
-} -result {0 100 0 0}
+} -result {0 60 0 0}
 
 test ref-bypass {cal_en low: code 32, no search} -body {
     set r [ref_case logic_bypass]
