@@ -8,8 +8,9 @@
 # input-referred noise integrated up to 1/(2 Tint) with Tint = 0.1 ns and divided by the
 # preamplifier's gain. At the decision: the whole channel awake at code 32, its preamplifier's
 # output noise from 300 kHz (the threshold bench's lower bound) to 10 GHz over the gain from
-# AOUT, with the latch's share added. VTH is the channel's own AOUT through a 1000 s low-pass,
-# so it carries no noise and sits at the balance.
+# AOUT, with the latch's share added. VTH is the channel's own AOUT through a 1e6 s low-pass,
+# so it carries no noise and sits at the balance. The low-pass's resistor is 1 MOhm because
+# rshunt's 10 pS from every node would divide a larger one (1 GOhm left VTH 1 % below AOUT).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set dir $::env(SIGNOFF_DIR)
@@ -51,8 +52,8 @@ Iin   in 0 DC 0 AC 1
 X1    in aout hit vth clk pwr rst rg0 rg1 rg2 irefc d0 d1 d2 d3 d4 d5 vdd 0 channel
 Cmon  aout 0 0.5p
 Evth  vth0 0 aout 0 1
-Rvth  vth0 vth_src 1e9
-Cvth  vth_src 0 1u
+Rvth  vth0 vth_src 1e6
+Cvth  vth_src 0 1
 
 .control
 set noaskquit
