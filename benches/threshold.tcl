@@ -153,15 +153,11 @@ if {abs($r1(v_aout) - $v_aout0) > 20e-6} {
 }
 
 # ---------------------------------------------------------------------------
-# Run 3: LSB and range, charge gain, raw trip point
+# Run 3: LSB and range, charge gain, balance at code 32
 # ---------------------------------------------------------------------------
-# The channel alone, VTH at the replica's level from run 2 + Vdvs. Raw trip point: DAC at code
-# 32, reset on, as the calibration starts; a bisection of clocked decisions over the balance
-# point +- 6.4 mV, in 12.5 uV units.
-set reach     6.4e-3
-set steps     10
-set unit      [expr {2.0 * $reach / (1 << $steps)}]
-
+# The channel alone, VTH at the replica's level from run 2 + Vdvs. The balance at code 32 (the
+# preamplifier's drains equal) starts the calibrated servo; the latch's offset and the
+# comparator's kickback are left to the servo.
 set balance_sweeps ""
 foreach code {0 24 32 40 63} {
     for {set b 0} {$b < 6} {incr b} {
@@ -180,7 +176,7 @@ if {[catch {thresholdlib::nodesets $op0 [thresholdlib::scope "$top\n$drivers"]} 
     puts stderr "threshold: run 1: $guess"; exit 1
 }
 set f [open [file join $dir raw.sp] w]
-puts $f "threshold, run 3: LSB and range, charge gain, raw trip point
+puts $f "threshold, run 3: LSB and range, charge gain, balance at code 32
 .include $::env(SIGNOFF_HEADER)
 .include $dir/cells_all.spice
 .include $stdcells
@@ -217,8 +213,6 @@ alter Vrst dc = $::env(SIGNOFF_VDD)
 op
 let v_aout_rst = v(aout)
 print v_aout_rst
-* raw trip point
-[thresholdlib::search {$b32} $reach $steps $::env(SIGNOFF_VDD)]
 rusage all
 .endc
 .end"
@@ -231,10 +225,6 @@ if {abs($r1(v_aout) - $v_aout0) > 20e-6} {
     puts stderr "threshold: run 3's AOUT ($r1(v_aout) V) differs from run 1's ($v_aout0 V): the runs did not draw the same mismatch"
     exit 1
 }
-if {[catch {thresholdlib::trip $t2 $steps $::env(SIGNOFF_VDD)} index]} {
-    puts stderr "threshold: raw trip point: $index"; exit 1
-}
-set trip_raw [expr {$r1(bal32_rel_mv) + ($index * $unit - $reach) * 1e3}]
 
 # ---------------------------------------------------------------------------
 # Run 4: calibration with noise, calibrated trip point
@@ -244,9 +234,10 @@ set trip_raw [expr {$r1(bal32_rel_mv) + ($index * $unit - $reach) * 1e3}]
 #    (the comparator sees AOUT - VTH): the fast part and the comparator's own noise new each
 #    cycle, the slow part (Rf's, a Lorentzian with run 2's corner) as held values through an RC
 #    of its time constant.
-# b. READY: noise off; from 25 ns after it, a successive-approximation servo on dVth, noise-free
-#    as the raw bisection (steps halved each cycle from 0.8 mV to 3 uV), from the raw trip point
-#    moved one LSB a code to the calibrated code.
+# b. READY: noise off; from 25 ns after it, a noise-free successive-approximation servo on dVth
+#    (steps halved each cycle from 1.6 mV to 3 uV), from the balance at code 32 moved one LSB a
+#    code to the calibrated code. The raw trip point is the calibrated one moved back alike: the
+#    DAC's integral nonlinearity at the final code, a few tenths of an LSB, stays in it.
 set r1(sig_cmp_v) [expr {hypot($r1(cmp_out_v), $r1(latch_in_v)) / $r1(gain_pre)}]
 set tau [expr {1.0 / (2 * 3.14159265 * $r1(slow_corner_hz))}]
 set a [expr {exp(-10e-9 / $tau)}]
@@ -258,8 +249,8 @@ set sig_dec [expr {sqrt($r1(sig_fast_v)**2 + $r1(sig_cmp_v)**2)}]
 # flows from 26 to 34 ns + 10 ns k (7 ns in all with its ramps) and is zero for 2 ns about the
 # next decision. A current that still changed 0.5 ns after a near-balanced decision, inside the
 # latch's regeneration, stalled two samples at tt ("timestep too small").
-set servo_steps 9
-set servo_first 0.8e-3
+set servo_steps 10
+set servo_first 1.6e-3
 set servo_pwl "0, 0"
 for {set k 0} {$k < $servo_steps} {incr k} {
     set i [expr {$servo_first / (1 << $k) * 1e-12 / 7e-9}]
@@ -310,8 +301,8 @@ Vnsr  nsr 0 DC 0 TRRANDOM(2 10n 2.5n $sig_slow_in 0)
 Rns   nsr ns 100k
 Cns   ns 0 [expr {$tau / 1e5}]
 
-* the servo works about the raw trip point moved one LSB a code to the calibrated code
-Bcs   cs2 0 V = [expr {$trip_raw * 1e-3}] + ((v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5)) / {vdd} - 32) * $r1(lsb_mv) * 1e-3
+* the servo works about the balance at code 32 moved one LSB a code to the calibrated code
+Bcs   cs2 0 V = [expr {$r1(bal32_rel_mv) * 1e-3}] + ((v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5)) / {vdd} - 32) * $r1(lsb_mv) * 1e-3
 Bvth  vth_src 0 V = $r1(v_rep) + (v(nf) + v(ns)) * (1 - v(ready) / {vdd}) + (v(vs2) + v(cs2)) * v(ready) / {vdd}
 .control
 set noaskquit
@@ -350,8 +341,9 @@ if {abs($v_aout2 - $r1(v_aout_rst)) > 20e-6} {
 set trip_cal [value $t3 trip_cal_mv]
 set code [expr {int([value $t3 code])}]
 set t_ready [value $t3 t_ready_us]
-set cal_start [expr {$trip_raw + ($code - 32) * $r1(lsb_mv)}]
-if {abs($trip_cal - $cal_start) > 1.5} {
+set cal_start [expr {$r1(bal32_rel_mv) + ($code - 32) * $r1(lsb_mv)}]
+set trip_raw [expr {$trip_cal - ($code - 32) * $r1(lsb_mv)}]
+if {abs($trip_cal - $cal_start) > 3.0} {
     puts stderr "threshold: the calibrated servo ended at its reach ([format %.3f $trip_cal] mV against a start of [format %.3f $cal_start] mV)"; exit 1
 }
 set secs [expr {([clock milliseconds] - $start) / 1000.0}]

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# threshold.test  Known answers for the threshold bench's search and counts
+# threshold.test  Known answers for the threshold bench's counts and guesses
 # ---------------------------------------------------------------------------
 
 package require tcltest
@@ -8,104 +8,6 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build tests threshold]
 source [file join $root benches thresholdlib.tcl]
 file mkdir $work
-
-set vdd   1.2
-set reach 6.4e-3
-set steps 10
-set unit  [expr {2.0 * $reach / (1 << $steps)}]
-
-# ---------------------------------------------------------------------------
-# Search through ngspice
-# ---------------------------------------------------------------------------
-# An ideal comparator: while CLK is high, HIT = vdd for VTH below the trip point (or above it
-# with polarity -1), else 0.
-proc search_log {name centre trip polarity} {
-    global work vdd reach steps
-    set deck [file join $work $name.sp]
-    set f [open $deck w]
-    puts $f "search $name
-Vclk  clk 0 DC 0 PULSE(0 $vdd 1 50p 50p 10n 20n)
-Vdvs  vth 0 0
-Bhit  hit 0 V = v(clk) > [expr {$vdd / 2}] ? ($polarity * (v(vth) - $trip) < 0 ? $vdd : 0) : [expr {$vdd / 2}]
-Rhit  hit 0 1k
-.control
-set noaskquit
-[thresholdlib::search $centre $reach $steps $vdd]
-.endc
-.end"
-    close $f
-    set log [file join $work $name.log]
-    catch {exec ngspice -b $deck > $log 2>@1}
-    set f [open $log]; set text [read $f]; close $f
-    return $text
-}
-
-proc trip_of {text centre} {
-    global reach steps vdd unit
-    expr {$centre - $reach + [thresholdlib::trip $text $steps $vdd] * $unit}
-}
-
-test search-known {a trip point above the centre comes back within half a unit} -body {
-    set trip [trip_of [search_log known -0.3e-3 1.7e-3 1] -0.3e-3]
-    expr {abs($trip - 1.7e-3) <= $unit / 2}
-} -result 1
-
-test search-below {a trip point below the centre comes back within half a unit} -body {
-    set trip [trip_of [search_log below 2.0e-3 -3.1e-3 1] 2.0e-3]
-    expr {abs($trip + 3.1e-3) <= $unit / 2}
-} -result 1
-
-test search-swapped {a comparator of the other polarity fails} -body {
-    trip_of [search_log swapped 0.0 1.7e-3 -1] 0.0
-} -returnCodes error -match glob -result {HIT = 0 in every trial*}
-
-test search-outside {a trip point beyond the reach fails} -body {
-    trip_of [search_log outside 0.0 7.0e-3 1] 0.0
-} -returnCodes error -match glob -result {HIT = 1 in every trial*}
-
-# ---------------------------------------------------------------------------
-# Trial lines judged
-# ---------------------------------------------------------------------------
-# The lines a correct search prints for a trip point at unit u (HIT as 1.2 or 0)
-proc trials {u} {
-    global steps vdd
-    set n [expr {1 << $steps}]
-    set out ""
-    set lo 0
-    set hi $n
-    for {set k 0} {$k < $steps} {incr k} {
-        set m [expr {($lo + $hi) / 2}]
-        if {$m < $u} {
-            append out "raw_trial $m $vdd\n"
-            set lo $m
-        } else {
-            append out "raw_trial $m 1.05E-07\n"
-            set hi $m
-        }
-    }
-    return $out
-}
-
-test trip-known {the final bracket's centre} -body {
-    list [thresholdlib::trip [trials 300.4] $steps $vdd] [thresholdlib::trip [trials 1000.2] $steps $vdd]
-} -result {300.5 1000.5}
-
-test trip-missing {a missing trial fails} -body {
-    thresholdlib::trip [join [lrange [split [trials 300.4] \n] 0 end-2] \n] $steps $vdd
-} -returnCodes error -match glob -result {9 raw_trial lines*}
-
-test trip-garbled {a garbled HIT or unit fails} -body {
-    list [catch {thresholdlib::trip [string map {"raw_trial 512 1.05E-07" "raw_trial 512 1.05E-0x"} [trials 300.4]] $steps $vdd}] \
-         [catch {thresholdlib::trip [string map {"raw_trial 512 " "raw_trial 5l2 "} [trials 300.4]] $steps $vdd}]
-} -result {1 1}
-
-test trip-undecided {HIT halfway fails} -body {
-    thresholdlib::trip [string map {"raw_trial 512 1.05E-07" "raw_trial 512 0.6"} [trials 300.4]] $steps $vdd
-} -returnCodes error -match glob -result {*undecided}
-
-test trip-step {a trial off the midpoint fails} -body {
-    thresholdlib::trip [string map {"raw_trial 256 " "raw_trial 250 "} [trials 300.4]] $steps $vdd
-} -returnCodes error -match glob -result {*not the midpoint*}
 
 # ---------------------------------------------------------------------------
 # rusage lines
