@@ -163,7 +163,7 @@ foreach code {0 24 32 40 63} {
     for {set b 0} {$b < 6} {incr b} {
         append balance_sweeps "alter Vc$b dc = [expr {($code >> $b) & 1 ? $::env(SIGNOFF_VDD) : 0}]\n"
     }
-    append balance_sweeps "dc Vdvs -0.04 0.04 0.004\nlet dd = v(xdisc.lp) - v(xdisc.ln)\nmeas dc bal$code when dd=0\nset b$code = \$&bal$code\n"
+    append balance_sweeps "dc Vdvs -0.04 0.04 0.008\nlet dd = v(xdisc.lp) - v(xdisc.ln)\nmeas dc bal$code when dd=0\nset b$code = \$&bal$code\n"
 }
 
 set top "Vdd vdd 0 {vdd}
@@ -235,7 +235,7 @@ if {abs($r1(v_aout) - $v_aout0) > 20e-6} {
 #    cycle, the slow part (Rf's, a Lorentzian with run 2's corner) as held values through an RC
 #    of its time constant.
 # b. READY: noise off; from 25 ns after it, a noise-free successive-approximation servo on dVth
-#    (steps halved each cycle from 1.6 mV to 3 uV), from the balance at code 32 moved one LSB a
+#    (steps halved each cycle from 1.6 mV to 12.5 uV), from the balance at code 32 moved one LSB a
 #    code to the calibrated code. The raw trip point is the calibrated one moved back alike: the
 #    DAC's integral nonlinearity at the final code, a few tenths of an LSB, stays in it.
 set r1(sig_cmp_v) [expr {hypot($r1(cmp_out_v), $r1(latch_in_v)) / $r1(gain_pre)}]
@@ -249,7 +249,7 @@ set sig_dec [expr {sqrt($r1(sig_fast_v)**2 + $r1(sig_cmp_v)**2)}]
 # flows from 26 to 34 ns + 10 ns k (7 ns in all with its ramps) and is zero for 2 ns about the
 # next decision. A current that still changed 0.5 ns after a near-balanced decision, inside the
 # latch's regeneration, stalled two samples at tt ("timestep too small").
-set servo_steps 10
+set servo_steps 8
 set servo_first 1.6e-3
 set servo_pwl "0, 0"
 for {set k 0} {$k < $servo_steps} {incr k} {

@@ -14,17 +14,17 @@ logic_setup $root $dir wake
 # ---------------------------------------------------------------------------
 # The trip ramp comes right after READY's window, and the two pulses after it: the baseline then
 # needs no recovery from the 15 ke- pulse before the ramp, and each case ends 50 ns after it.
-# The logic's own bound puts READY at most 125 cycles after EN (reset 60, settling 24, search 6,
-# vote 32, synchroniser 3), at 1.35 us; the window ends 100 ns later.
+# The logic's own bound puts READY at most 155 cycles after EN (reset 70, settling 44, search 6,
+# vote 32, synchroniser 3), at 1.65 us; the window ends 50 ns later.
 set t_en       100e-9
-set t_settled  1440e-9
-set t_ramp     1450e-9
+set t_settled  1690e-9
+set t_ramp     1700e-9
 set ramp_from  -0.7e-3
 set ramp_step  0.04e-3
 set ramp_n     35
 set t_ramp_end [expr {$t_ramp + ($ramp_n + 1) * 10e-9}]
-set t_small    1870e-9
-set t_big      2000e-9
+set t_small    2120e-9
+set t_big      2250e-9
 set t_stop     [expr {$t_big + 50e-9}]
 set vote_time  320e-9
 set t_tail     200e-9

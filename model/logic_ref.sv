@@ -9,13 +9,13 @@
 // sample a clock cycle (smp rising), taken after CLK rises: HIT is then the decision
 // on the code that the sample shows.
 module logic_ref #(
-    parameter int RST_MIN      = 30,
+    parameter int RST_MIN      = 40,
     parameter int RST_OK_N     = 4,
-    parameter int RST_MAX      = 60,
-    parameter int AGREE_TOL    = 1,
-    parameter int SEARCH_GAP   = 3,
-    parameter int SETTLE_EXTRA = 2,
-    parameter int SETTLE_MAX   = 24,
+    parameter int RST_MAX      = 70,
+    parameter int AGREE_TOL    = 0,
+    parameter int SEARCH_GAP   = 6,
+    parameter int SETTLE_EXTRA = 25,
+    parameter int SETTLE_MAX   = 44,
     parameter int VOTE_M       = 4,
     parameter int SYNC_MIN     = 3,     // samples at code 32 before the reset's alternation
     parameter int SYNC_MAX     = 4      // one more when EN rises just before a sample

@@ -47,7 +47,7 @@ module nuthatch (
   real vth       = 0.30;     // replica's AOUT (VTH with dVth = 0)
   real dvth      = 0.0;      // threshold step after READY
   // wake-up and reset
-  real tau_wake  = 25e-9;    // baseline approach after EN: lines within 1 % in 100 ns
+  real tau_wake  = 80e-9;    // baseline approach after EN, reset on (wake bench)
   real v_rst     = 0.0;      // baseline offset with the reset on
   real v_inj     = 0.0;      // step at the reset's release
   real tau_inj   = 110e-9;   // its decay

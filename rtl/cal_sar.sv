@@ -4,19 +4,21 @@
 
 `timescale 1ns / 1ps
 
-// Counts are in CLK cycles of 10 ns.  RST_MIN holds the reset until the bias
-// lines and the filters bypassed while RST is high have settled and a 5 pF IN
-// is charged; SETTLE_MAX bounds the release's tail at about Rf*Cf at
-// ss_1p08_m20; each vote round is 16 decisions, and the two rounds span two
-// Rf*Cf at ss_1p08_m20, so that the slow part of Rf's noise is averaged too.
+// Counts are in CLK cycles of 10 ns.  RST_MIN holds the reset until the filters
+// bypassed while RST is high hold settled lines (400 ns at ff_1p32_85); the
+// coarse searches and SETTLE_EXTRA wait out the release's tail, and SETTLE_MAX
+// bounds that wait at 2.6 Rf*Cf at ss_1p08_m20; each vote round is 16
+// decisions, and the two rounds span two Rf*Cf at ss_1p08_m20.  Two searches
+// must agree exactly: within 1 LSB, two noisy searches 120 ns apart agreed on a
+// tail that moved 2 LSB between them (logic bench, scenario slow, seed 17).
 module cal_sar #(
-    parameter int RST_MIN      = 30,
+    parameter int RST_MIN      = 40,
     parameter int RST_OK_N     = 4,
-    parameter int RST_MAX      = 60,
-    parameter int AGREE_TOL    = 1,
-    parameter int SEARCH_GAP   = 3,
-    parameter int SETTLE_EXTRA = 2,
-    parameter int SETTLE_MAX   = 24,
+    parameter int RST_MAX      = 70,
+    parameter int AGREE_TOL    = 0,
+    parameter int SEARCH_GAP   = 6,
+    parameter int SETTLE_EXTRA = 25,
+    parameter int SETTLE_MAX   = 44,
     parameter int VOTE_LOG2M   = 2
 ) (
     input  logic       clk,

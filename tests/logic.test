@@ -70,12 +70,12 @@ test ref-quiet {a noiseless wake-up: search 26, code 27, no failure} -body {
     lmap k {failures wakes search code} { dict get $r $k }
 } -result {0 1 26 27}
 
-# HIT = 1 once the baseline is up: never in range, so the reset runs to 60 decisions;
+# HIT = 1 once the baseline is up: never in range, so the reset runs to 70 decisions;
 # every search ends at 0 and the vote, clipped at 0, gives 0.
 test ref-rail-hi {a railed baseline: reset to its bound, code 0} -body {
     set r [ref_case logic_rail_hi]
     lmap k {failures reset_decisions search code} { dict get $r $k }
-} -result {0 60 0 0}
+} -result {0 70 0 0}
 
 test ref-bypass {cal_en low: code 32, no search} -body {
     set r [ref_case logic_bypass]

@@ -335,3 +335,68 @@ so and gives no figure.
   1.5 e- (32.8 e- now, against 35 e-; an estimate from RB's and the shift source's parts in the
   noise bench, not run); a longer hold lets Cb recharge further before ls is left on RB. Neither
   was run here.
+
+## 30. The shorter sequence released the reset into its own tail (wake bench)
+- What: with the plan's counts (reset from 30 cycles, searches 3 cycles apart, settling bound
+  24, two vote rounds of 16; commit 7cf4ff1) the wake bench missed t_ready at tt and
+  ss_1p08_m20: the baseline still moved by 0.10-0.26 mV between the vote and the trip ramp.
+  With the reset at 30 cycles and the settling bound at 60, ff_1p32_85 missed alike (0.13 and
+  0.15 mV), while tt, ss_1p08_m20, ss_1p08_85 and ff_1p32_m20 met it at 1.11-1.56 us (wake bench
+  at each corner under signoff sim, counts set in a copy, not kept).
+- Cause: the reset's release puts 0.8-2.7 fC on IN (the transmission gate's channel charge;
+  an estimate against an ideal switch on a scratch deck of bias, core and shifter, not kept),
+  so AOUT is 0.6-1.8 mV off 200 ns after the release and settles with Rf*Cf. At ff_1p32_85
+  AOUT with the reset on still falls with ~80 ns at 430 ns after EN, and the filters bypassed
+  during the reset hold that unsettled level after it, so it returns only with their own time
+  constants.
+- Fix: the reset lasts at least 40 cycles and the settling bound is 44 (reset 70 at most):
+  READY 1.2-1.4 us after EN at the five corners, drift after the vote within 0.073 mV at
+  ss_1p08_m20, the worst (the runs that the datasheet's section 7 names). The plan's 1 us needs
+  the injection within 0.05 fC and the lines settled within the reset; both stay open (entries
+  31 and 32, `signoff/pending`).
+
+## 31. A near-minimum reset switch: small injection, weak reset (scratch deck; not kept)
+- What: the reset switch at NMOS 0.22 um and PMOS 0.15 um with dummies on IN of the other phase
+  left within 0.03 fC on IN on the schematic, but 0.10-0.20 fC on the extracted core; the reset
+  then left AOUT 20 mV off its level at a release 400 ns after EN at ss_1p08_m20, and the drawn
+  core's noise_shifter_own read 35.96 e- against its 35 e-.
+- Cause: the small switch's on-resistance at mid-rail at the slow corners; and Magic gave the
+  net IN's pooled diffusion area to the PMOS switch, whose well is rr, so a junction joined IN
+  and rr as extra feedback capacitance (charge gain 0.576 against 0.619 mV/ke-).
+- Fix: none kept; the switch is back at 2 and 4 um. Smaller injection and a strong reset at
+  mid-rail pull against each other (1 and 2 um with half-size dummies gave -0.73, -0.03 and
+  -0.92 fC at tt, ss_1p08_m20 and ff_1p32_m20, with the reset as fast as today); even an ideal
+  switch left 0.1-0.4 mV at 200 ns, a part not yet traced. A two-phase release or matched edges
+  on rsl and rslb are the next candidates.
+
+## 32. Cascodes in the bias block did not speed the lines (wake bench; not kept)
+- What: cascodes on the reference's PMOS copy, the NMOS diode and the vbp copy left the slowest
+  line at 0.33 us (tt) and 0.51 us (ss_1p08_m20) against 0.1 and 0.2 us; with them the LSB read
+  0.4508 mV at ss_1p08_m20, over its 0.45 mV window, and a cascode on the vbdac copy took the
+  LSB to 0.339 mV at ff_1p32_m20. Shorter NMOS reference units (1.5 and 3 um) gained 20 ns and
+  raised the bias's share of the raw offset from 0.62 to 0.77 mV (offset bench, tt).
+- Cause: the lines' users set the time. In the 5 pF case CSAOUT falls from near VDD ~230 ns
+  after EN and kicks vbls by up to 43 % through the shift source, and vbp charges the load-line
+  filter's 6.6 pF through its 2 and 4 um bypass gate (-14 % at 240 ns at ss_1p08_m20; a 4x gate
+  gave -4 %, scratch copy of the core). The constant-gm loop settles with ~60 ns, which holds
+  vbpre near 0.25 us. The uncascoded vbdac's rise with supply is what keeps the LSB inside its
+  window across the corners.
+- Fix: none kept; the bias block is as at commit c9c0629. The users must change: CSAOUT (or the
+  shift source's drain) kept off VDD in the 5 pF reset, a stronger load-line bypass, then a
+  faster constant-gm loop.
+
+## 33. The noise at the decision read with an unbalanced preamplifier (disc_noise bench)
+- What: the first cut of the noise at the decision gave a preamplifier gain of 4.52 at
+  ff_1p32_85 where disc_dc reads 6.2, and 553 uV where the balanced channel gives 436 uV.
+- Cause: VTH came from AOUT through 1 GOhm into 1 uF; rshunt's 10 pS from every node divided
+  it, so VTH sat 1 % (3.4 mV) below AOUT and the preamplifier's drains were 0.4 V apart.
+- Fix: 1 MOhm into 1 F, which rshunt does not divide (commit 529ab08).
+
+## 34. Two noisy searches agreed on a moving baseline (logic bench)
+- What: with the settling bound at 44 cycles, the logic bench's scenario slow (seed 17: a 3 mV
+  tail of 200 ns after the release) ended its wait after two coarse searches, against the
+  bench's check of at least three; gaps of 3, 4, 5 and 6 cycles all failed it.
+- Cause: each search carries about 1 LSB of the model's noise, so two searches 90-120 ns apart
+  came within 1 LSB of each other while the tail moved 2 LSB between them.
+- Fix: the searches must agree exactly (AGREE_TOL 0), 6 cycles apart; the wait stays bounded
+  at 44 cycles, which tt already reaches in the transistor runs. Every scenario then passed.
