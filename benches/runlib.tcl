@@ -104,14 +104,20 @@ proc latch_pair {netlist} {
 # 32, and its latch's input pair at the start of an evaluation, gates at the preamplifier's
 # output. comparator_noise gives the .control lines of its noise: the preamplifier's output noise
 # over its DC gain, and the pair's input noise up to 1/(2 Tint), Tint = 0.1 ns (an estimate from
-# .noise, since ngspice has no periodic noise analysis).
+# .noise, since ngspice has no periodic noise analysis). The pair's gates take the preamplifier's
+# levels through a 1e6 s low-pass: copied directly, they carried the preamplifier's noise into
+# the pair's figure a second time.
 proc comparator_alone {pair level vbpre vbdac {disc disc} {dac dac}} {
     return "Xdn   an vn 0 vdd opn onn hitn $vbpre vdd 0 $disc
 Xdan  0 0 0 0 0 vdd opn onn $vbdac vdd 0 $dac
 Van   an 0 DC $level AC 1
 Vvn   vn 0 DC $level
-Egp   glp0 0 xdn.lp 0 1
-Egn   gln 0 xdn.ln 0 1
+Egp   glpe 0 xdn.lp 0 1
+Rgp   glpe glp0 1e6
+Cgp   glp0 0 1
+Egn   glne 0 xdn.ln 0 1
+Rgn   glne gln 1e6
+Cgn   gln 0 1
 Vgp   glp glp0 DC 0 AC 1
 Vpd1  ld1 ldc 0
 Vpd2  ld2 ldc 0

@@ -400,3 +400,12 @@ so and gives no figure.
   came within 1 LSB of each other while the tail moved 2 LSB between them.
 - Fix: the searches must agree exactly (AGREE_TOL 0), 6 cycles apart; the wait stays bounded
   at 44 cycles, which tt already reaches in the transistor runs. Every scenario then passed.
+
+## 35. The comparator's noise counted the preamplifier twice (disc_noise, threshold and model benches)
+- What: the latch pair's input-referred noise held most of the preamplifier's: at ss_1p08_85,
+  60 % of it came from the preamplifier's devices (per-device totals of the same `.noise` run),
+  so the comparator read 430 uV at AOUT where it is 343 uV, and 362 uV at tt where it is 281 uV.
+- Cause: the copy of the latch pair took its gates from the preamplifier's outputs through
+  voltage-controlled sources, which carry that node's noise as well as its level.
+- Fix: the gates take the levels through a 1e6 s low-pass (benches/runlib.tcl). The threshold
+  bench's calibration and the model now see the comparator's noise once.
