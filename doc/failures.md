@@ -409,3 +409,16 @@ so and gives no figure.
   voltage-controlled sources, which carry that node's noise as well as its level.
 - Fix: the gates take the levels through a 1e6 s low-pass (benches/runlib.tcl). The threshold
   bench's calibration and the model now see the comparator's noise once.
+
+## 36. A quieter comparator that took the threshold sample over its cost (not merged)
+- What: the preamplifier at twice its current (16 vbpre units, pair devices 96u/0.5u, loads
+  8.30 and 20.16 squares, a bleed of three units a side) and the latch pair at 4u/0.13u took the
+  comparator's noise at AOUT from 281-343 to about 170-230 uV and the gain at the crossing from
+  5.98 to 6.55, with the LSB window, the pole and the DAC's range held (disc_dc and disc_noise at
+  five corners, signoff sim). The threshold sample then cost 61800-62000 iterations against
+  57900-58200 with the first comparator (two samples at tt), over the row's 60000, and disc +
+  dac drew 165 uA at tt against the plan's 0.1 mA.
+- Cause: the faster latch and the larger preamplifier take smaller time steps at each decision,
+  ~7 % more iterations a cycle.
+- Fix: not merged here (branch work-disc). It belongs with the shorter sequence of the fast
+  wake-up, whose cycles leave room for it; the row decision_noise stays in `signoff/pending`.
