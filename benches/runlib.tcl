@@ -14,16 +14,18 @@ proc logic_setup {root dir who} {
 }
 
 # Run dir/name.sp in dir and return its log. A solver stall ("timestep too small", a latch
-# resolving from balance) is run again with reltol 1e-3 (another path through the same circuit),
-# then, if it stalls again, with first-order Gear as well; each retry is added to ::retried, so
-# that the bench's line says so. Any error, a third stall included, fails the bench (exit 1).
+# resolving from balance) is run again with reltol 2e-4 (another path through the same circuit),
+# then with reltol 1e-3, then with first-order Gear as well; each retry is added to ::retried, so
+# that the bench's line says so. Any error, a fourth stall included, fails the bench (exit 1).
+# A retry at reltol 1e-3 first left a threshold sample 3.3 LSB off its balance, since 0.1 % of
+# AOUT's level is close to an LSB.
 set ::retried {}
 proc ngspice_run {dir name who} {
     set log [file join $dir $name.log]
     cd $dir
     catch {exec ngspice -b [file join $dir $name.sp] > $log 2>@1}
     set f [open $log]; set text [read $f]; close $f
-    foreach {try options} {1 "reltol=1e-3" 2 "reltol=1e-3 maxord=1"} {
+    foreach {try options} {1 "reltol=2e-4" 2 "reltol=1e-3" 3 "reltol=1e-3 maxord=1"} {
         if {![string match "*Timestep too small*" $text]} break
         file copy -force $log [file join $dir ${name}_stall$try.log]
         set f [open [file join $dir $name.sp]]; set deck [read $f]; close $f

@@ -83,8 +83,8 @@ so and gives no figure.
   through a 0.3 ns RC, a shunt of 10 pS from every node (rshunt = 1e11; 1 pS still left two
   threshold samples of 24 and the 5 pF wake case at tt stalled at a decision, and 10 pS ran all
   three through, in reruns of those decks), and reltol back to 1e-4 (the kit note's value).
-  A run that still stalls is run again with reltol 1e-3, then with first-order Gear
-  (benches/runlib.tcl), keeps the stalled log, and says so on its line.
+  A run that still stalls is run again with reltol 2e-4, then 1e-3, then with first-order
+  Gear (benches/runlib.tcl; entry 37), keeps the stalled log, and says so on its line.
 
 ## 9. Channel-to-replica offsets beyond the DAC's range (threshold bench)
 - What: threshold bench, tt, 6 mismatch samples: channel-minus-replica offsets of -2.4, -22.1,
@@ -264,7 +264,7 @@ so and gives no figure.
   shift source's headroom lowers the DC gain; 5.3 pF gives 0.975-1.027 (shifter_dc). AOUT rises by 13-40 mV, which the sink's headroom
   takes (64 to 102 mV at ff_1p08_85, dcwindow); active power rises by 0.39 mW at tt.
 
-## 26. A threshold sample over its cost row (three attempts; still open)
+## 26. A threshold sample over its cost row (four attempts; still open)
 - What: the row threshold_time holds a sample to 60000 ngspice iterations, what one core runs in
   about 120 s; the bench before commit 09c4e98 did about 160000 in two powered-up runs with two
   servos.
@@ -283,6 +283,10 @@ so and gives no figure.
 - Attempt 3: solver settings on sample 1's calibration run (hand runs, not kept): tmax 1 ns,
   vntol 1e-5 with abstol 1e-11, 200 ps clock edges, the noise sources off: 100800-103400
   iterations against 104300, nothing worth a figure's accuracy.
+- Attempt 4 (commit 9ca91e6): a shorter sequence (reset from 40 cycles, settling bound 44, two
+  vote rounds of 16; entry 30), no clocked raw search (the servo starts at the static balance),
+  a servo of eight steps: 56341-58714 in the 22 samples of the make test run of that commit that
+  ran through; a sample that stalls and runs again counts both (75903 for sample 2).
 - Open: the row stays in `signoff/pending`; the count halves only with a shorter sequence, that
   of the fast wake-up (architecture.md, wake-up timeline).
 
@@ -422,3 +426,14 @@ so and gives no figure.
   ~7 % more iterations a cycle.
 - Fix: not merged here (branch work-disc). It belongs with the shorter sequence of the fast
   wake-up, whose cycles leave room for it; the row decision_noise stays in `signoff/pending`.
+
+## 37. A retry at reltol 1e-3 left a threshold sample off its balance (threshold bench)
+- What: in the make test run of commit 9ca91e6, sample 2's calibration run stalled at 925 ns
+  ("timestep too small" at a decision near balance) and its retry at reltol 1e-3 ended at code 34
+  with the trip point 1.37 mV (3.3 LSB) from balance, which took the dispersion of 24 samples to
+  505 e- against 259 e- for the other 23.
+- Cause: at reltol 1e-3 the solver may err by 0.1 % of AOUT's 0.36 V, about an LSB, so the
+  retried calibration is not to be trusted near balance.
+- Fix: the first retry runs at reltol 2e-4: sample 2's calibration then ran through, at code 33
+  with the trip point 0.36 mV from balance (a hand run of its retry deck). A first retry with
+  first-order Gear alone crashed ngspice after the run ("corrupted size").
