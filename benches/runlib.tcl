@@ -106,20 +106,17 @@ proc latch_pair {netlist} {
 # 32, and its latch's input pair at the start of an evaluation, gates at the preamplifier's
 # output. comparator_noise gives the .control lines of its noise: the preamplifier's output noise
 # over its DC gain, and the pair's input noise up to 1/(2 Tint), Tint = 0.1 ns (an estimate from
-# .noise, since ngspice has no periodic noise analysis). The pair's gates take the preamplifier's
-# levels through a 1e6 s low-pass: copied directly, they carried the preamplifier's noise into
-# the pair's figure a second time.
+# .noise, since ngspice has no periodic noise analysis). The pair's gates are DC sources set to
+# the preamplifier's levels after an operating point: copied by controlled sources, they carried
+# the preamplifier's noise into the pair's figure a second time, and a 1e6 s low-pass in their
+# place stalled the model bench's transient (1 F against 10 ps steps).
 proc comparator_alone {pair level vbpre vbdac {disc disc} {dac dac}} {
     return "Xdn   an vn 0 vdd opn onn hitn $vbpre vdd 0 $disc
 Xdan  0 0 0 0 0 vdd opn onn $vbdac vdd 0 $dac
 Van   an 0 DC $level AC 1
 Vvn   vn 0 DC $level
-Egp   glpe 0 xdn.lp 0 1
-Rgp   glpe glp0 1e6
-Cgp   glp0 0 1
-Egn   glne 0 xdn.ln 0 1
-Rgn   glne gln 1e6
-Cgn   gln 0 1
+Vgpd  glp0 0 DC 0.4
+Vgnd  gln 0 DC 0.4
 Vgp   glp glp0 DC 0 AC 1
 Vpd1  ld1 ldc 0
 Vpd2  ld2 ldc 0
@@ -130,7 +127,12 @@ $pair"
 }
 
 proc comparator_noise {} {
-    return "ac dec 1 1e3 1e4
+    return "op
+let glp_v = v(xdn.lp)
+let gln_v = v(xdn.ln)
+alter Vgpd dc = \$&glp_v
+alter Vgnd dc = \$&gln_v
+ac dec 1 1e3 1e4
 let gain_pre = abs(v(xdn.ln) - v(xdn.lp))\[0\]
 print gain_pre
 noise v(xdn.ln, xdn.lp) Van dec 20 1e5 1e10

@@ -178,9 +178,12 @@ locked rows of the specification that the run judges.
    * - S2
      - A 1 us wake-up against the reset's injection tail
      - serious
-     - next issue (the fast wake-up)
-     - next issue; the wake bench prints the timeline, and the stretch row wake_stretch stays
-       printed
+     - the sequence counts the synchroniser and waits out the release's tail (reset from 40
+       cycles, the wait bounded at 44, two vote rounds of 16); the injection itself, 0.8-2.7 fC,
+       is not yet within 0.05 fC (doc/failures.md, entries 30 and 31)
+     - wake bench at every corner in the CI run: the timeline phase by phase and the release's
+       tail (the project's row reset_tail, 0.05 mV, missed at 0.38-1.76 mV:
+       ``signoff/pending``); the stretch row wake_stretch printed (1.25-1.40 us)
    * - S3
      - DAC range inside the LSB window
      - serious
@@ -233,8 +236,12 @@ locked rows of the specification that the run judges.
    * - N2
      - Noise hits at the datasheet's threshold
      - serious
-     - next issue (a quieter comparator)
-     - next issue
+     - the noise at the decision budgeted at 337 uV rms (1e-6 a decision at 1.6 mV); the
+       comparator's noise now counted once (doc/failures.md, entry 35); a quieter comparator,
+       tried and kept off the product (entry 36)
+     - disc_noise bench at every corner in the CI run: the project's row decision_noise, met at
+       tt and the cold corners, missed at the hot ones (382 uV at ss_1p08_85;
+       ``signoff/pending``); datasheet section 5 gives the noise hits against dVth
 
 2. Notes on the cases
 ---------------------

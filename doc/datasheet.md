@@ -175,6 +175,27 @@ quadrature is 14-23 e- against 50 e- (row shifter_noise).
 
 ![ENC against Cd and Rg code](plots/enc_map_tt.png)
 
+The comparator decides on AOUT unshaped, so a noise hit is the channel's and the comparator's
+noise together crossing dVth in one decision [N2]. The disc_noise bench estimates that noise
+from `.noise` with the whole channel awake at code 32: the preamplifier's output noise from
+300 kHz to 10 GHz over its gain from AOUT (the channel's noise as the preamplifier passes it, and
+its own), and the StrongARM pair's own noise before regeneration. The project's row
+decision_noise holds it to 337 uV rms, 1e-6 noise hits a decision at dVth = 1.6 mV. The table
+gives it at each corner with the noise hits a decision (a Gaussian tail), and the lowest dVth
+for 1e-6 (the run that section 4 names):
+
+| corner | at the decision (uV rms) | channel and preamplifier | latch | hits at 1.2 mV | hits at 1.6 mV | hits at 2.0 mV | dVth for 1e-6 |
+|---|---|---|---|---|---|---|---|
+| tt | 325 | 290 | 147 | 1.1e-4 | 4.4e-7 | 3.9e-10 | 1.55 mV |
+| ss_1p08_m20 | 307 | 265 | 154 | 4.5e-5 | 9.0e-8 | 3.4e-11 | 1.46 mV |
+| ss_1p08_85 | 382 | 316 | 214 | 8.4e-4 | 1.4e-5 | 8.1e-8 | 1.82 mV |
+| ff_1p32_m20 | 290 | 269 | 109 | 1.8e-5 | 1.7e-8 | 2.7e-12 | 1.38 mV |
+| ff_1p32_85 | 359 | 324 | 153 | 4.1e-4 | 4.1e-6 | 1.2e-8 | 1.71 mV |
+
+At the datasheet's dVth of 1.6 mV the row is met at tt and at the cold corners and missed at the
+hot ones, where a threshold of 1.82 mV (ss_1p08_85) keeps the noise hits within 1e-6 a decision.
+A quieter comparator is in `signoff/pending` (doc/failures.md, entry 36).
+
 ## 6. Rise time
 
 The AOUT step for 15k electrons in 0.1 ns at tt (rise bench through `make plots`): 2.29 ns at
@@ -186,27 +207,38 @@ The AOUT step for 15k electrons in 0.1 ns at tt (rise bench through `make plots`
 
 EN rises after a sleep that has reached its leakage state. The phases at tt and at the slowest
 corner are below, from the wake bench (EN at 0.1 us; times after EN, the worse of the 1 pF and
-5 pF cases):
+5 pF cases; the run that section 4 names):
 
-| phase | tt | ss_1p08_m20 | budget |
+| phase | tt | ss_1p08_m20 | budget of the plan |
 |---|---|---|---|
-| slowest bias line within 1 % | 0.33 us | 0.50 us | 0.1 us (tt), 0.2 us |
-| reset released | 0.48 us | 0.58 us | |
-| READY | 1.78 us | 1.88 us | 1 us (stretch), 2 us |
+| first reset code (EN synchroniser, two CLK edges, and the first state edge) | 40 ns | 40 ns | 20 ns |
+| slowest bias line within 1 % | 0.33 us | 0.50 us | 0.1 us |
+| reset released | 0.43 us | 0.58 us | 0.35 us |
+| release's tail at AOUT, 200 ns later | 1.76 mV | 1.20 mV | 0.05 mV |
+| vote begins (READY less 320 ns) | 0.93 us | 1.08 us | |
+| READY | 1.25 us | 1.40 us | 1 us (stretch), 2 us |
 
-The logic holds the reset for at least 450 ns and until four decisions in a row, alternating
-codes 0 and 63, find the baseline inside the DAC's range (at most 1 us). Coarse searches repeat
-until two agree within 1 LSB, a fixed wait follows, then a final search and two vote rounds of 32
-decisions dithered over C-1..C+2, the second centred on the first one's estimate. With cal_en
-low the trim stays at code 32 and READY comes at the settle bound.
+Over the five corners READY comes 1.25-1.40 us after EN (1.78-1.88 us in the first release).
+The logic holds the reset for at least 40 cycles and until four decisions in a row, alternating
+codes 0 and 63, find the baseline inside the DAC's range (at most 70 cycles). Coarse searches,
+6 cycles apart, repeat until two agree exactly; 25 cycles follow, and the whole wait after the
+release is bounded at 44 cycles, which every corner reaches. A final search and two vote rounds
+of 16 decisions, dithered over C-1..C+2 with the second round centred on the first one's
+estimate, end at READY. With cal_en low the trim stays at code 32 and READY comes at the settle
+bound.
 
-After READY the bench checks what the wake-up left. From 2.1 us it ramps dVth from -0.7 to
-+0.7 mV in 0.04 mV steps, a step a cycle, and takes the trip point where HIT's share of the
-ramp's decisions crosses one half (at most 0.55 mV from balance; 0.00 to 0.28 mV over the ten
-cases); AOUT over the vote must lie within 0.1 mV of AOUT just before the ramp (at most
-0.032 mV). A
-1.5 ke- pulse at 2.52 us must not fire and a 15 ke- pulse at 2.65 us must, with no hit from
-READY to that pulse outside the ramp (rows hit_15k and false_hits).
+The plan's 1 us is not reached (row wake_stretch): the reset's release puts 0.8-2.7 fC on IN, so
+the tail at AOUT is 0.38-1.76 mV 200 ns after it against 0.05 mV (row reset_tail), and the bias
+lines take 0.25-0.50 us. The reset and the wait are sized so that the baseline moves by at most
+0.094 mV between the vote and the trip ramp at every corner (ss_1p08_m20, 1 pF), inside the
+bench's 0.1 mV (doc/failures.md, entry 30).
+
+After READY the bench checks what the wake-up left. From 1.7 us, after the logic's own bound on
+READY (1.65 us), it ramps dVth from -0.7 to +0.7 mV in 0.04 mV steps, a step a cycle, and takes
+the trip point where HIT's share of the ramp's decisions crosses one half (at most 0.55 mV from
+balance; 0.00 to 0.24 mV over the ten cases); AOUT over the vote must lie within 0.1 mV of AOUT
+just before the ramp. A 1.5 ke- pulse at 2.12 us must not fire and a 15 ke- pulse at 2.25 us
+must, with no hit from READY to that pulse outside the ramp (rows hit_15k and false_hits).
 
 ![wake-up timeline](plots/wake_tt.png)
 
@@ -434,13 +466,14 @@ was kept, and 31 LSB at the smallest LSB (11.1 mV) still cover 4 sigma of the ra
 (section 11.6).
 
 The disc_noise bench estimates the comparator's own noise referred to AOUT from `.noise` (the
-preamplifier's output noise over its gain, and the StrongARM's input pair before regeneration):
+preamplifier's output noise over its gain, and the StrongARM's input pair before regeneration,
+its gates held at the preamplifier's levels without its noise):
 
 | noise at AOUT (uV rms) | tt | ss_1p08_m20 | ss_1p08_85 | ff_1p32_m20 | ff_1p32_85 |
 |---|---|---|---|---|---|
 | preamplifier | 238 | 224 | 268 | 213 | 262 |
-| latch | 273 | 264 | 336 | 232 | 296 |
-| comparator | 362 | 346 | 430 | 315 | 396 |
+| latch | 148 | 153 | 215 | 110 | 156 |
+| comparator | 281 | 271 | 343 | 239 | 305 |
 
 The threshold bench adds this noise at tt to the channel's own in its calibration transient.
 

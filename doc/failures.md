@@ -411,8 +411,11 @@ so and gives no figure.
   so the comparator read 430 uV at AOUT where it is 343 uV, and 362 uV at tt where it is 281 uV.
 - Cause: the copy of the latch pair took its gates from the preamplifier's outputs through
   voltage-controlled sources, which carry that node's noise as well as its level.
-- Fix: the gates take the levels through a 1e6 s low-pass (benches/runlib.tcl). The threshold
-  bench's calibration and the model now see the comparator's noise once.
+- Fix: the gates are DC sources set to the preamplifier's levels after an operating point
+  (benches/runlib.tcl); the threshold bench's calibration and the model now see the comparator's
+  noise once. A 1e6 s low-pass (1 MOhm into 1 F) in their place gave the same figures but stalled
+  the model bench's transient at three corners and held it past its 30 minutes at ff_1p32_85
+  (CI run of commit 4156f85): 1 F against 10 ps steps.
 
 ## 36. A quieter comparator that took the threshold sample over its cost (not merged)
 - What: the preamplifier at twice its current (16 vbpre units, pair devices 96u/0.5u, loads
