@@ -205,9 +205,9 @@ locked rows of the specification that the run judges.
        on and takes its raw trip point from the static run; the benches drive the channel's
        inputs through resistances in place of kit buffers; the wake bench's trip ramp comes
        before the pulses; the sample's cost held as a count
-     - the CPU time (user plus system) of the run that the README quotes: 153 CPU-minutes,
-       still over the budget (``doc/failures.md`` entry 28); the project's row threshold_time on
-       ngspice's iterations (60000, missed at 82800-87800: ``signoff/pending``, entry 26)
+     - the CPU time (user plus system) of the CI run that the README quotes: 104.8 CPU-minutes (user 104m7s, system 0m43s) and 19.0 minutes on 8 cores, within the 150 [S5]
+       (``doc/failures.md`` entry 28); the project's row threshold_time on ngspice's iterations
+       (60000: 56300-58700 a sample, two retried samples over it: ``signoff/pending``, entry 26)
    * - M1
      - Small hits during the vote move the trim
      - minor

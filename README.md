@@ -43,9 +43,10 @@ is `flow/flow.tcl`. In the benches every digital input reaches the channel from 
 
 ## 2. Results
 
-Every row of the specification, from a run of `make test`, the command that CI runs, at commit
-f5d16cd (2026-12-24, in a working copy on 8 cores): 153 CPU-minutes (user plus system time,
-9188 s) and 28.7 minutes. The corners are tt, ss_1p08_m20, ss_1p08_85, ff_1p32_m20 and
+Every row of the specification, from the CI run (`.ci/run`, which calls `make test`) of commit
+4156f85 on a clean clone (2026-12-24, 8 cores, with other runs beside it); the model's rows, which
+that run lost to a time-out at one corner, are from the CI run of commit 74eb068, whose CPU time
+is given below. The corners are tt, ss_1p08_m20, ss_1p08_85, ff_1p32_m20 and
 ff_1p32_85. The core is simulated from its extraction (Magic's, C only, parallel fingers merged:
 `layout/extract.tcl`) in the rise, noise, wake, power and model benches; the other blocks are not
 drawn, so signoff says "on the schematic". `doc/datasheet.md` gives the margins, the sources and
@@ -58,20 +59,20 @@ the runs.
 | phase_margin: every Cd 1-5 pF at its code, and the reset state | >= 45 deg | 70.2 deg (90 points) | ff_1p32_85 | met |
 | enc_1p: ENC at 1 pF, code 0, 20 ns CR-RC, core extracted | <= 500 e- | 218 e- (174 at tt) | ff_1p32_85 | met |
 | enc_1p_stretch | <= 250 e- | 218 e- (145 at best) | ff_1p32_85 | met (stretch) |
-| wake: enable to calibrated and ready (1 pF and 5 pF, worse) | <= 2 us | 1.88 us (1.78 at tt) | ss_1p08_m20 | met |
-| wake_stretch | <= 1 us | 1.78 us at best | every corner | missed (stretch) |
+| wake: enable to calibrated and ready (1 pF and 5 pF, worse) | <= 2 us | 1.40 us (1.25 at tt) | ss_1p08_m20 | met |
+| wake_stretch | <= 1 us | 1.25 us at best | every corner | missed (stretch) |
 | hit_15k, job_tt: a 15 ke- pulse after READY gives a hit | >= 1 | 1 | every corner | met |
 | false_hits: no hit between READY and the pulse | 0 | 0 | every corner | met |
 | bias_startup: every line within 1 % before the reset is released | 1 | 1 | every corner | met |
-| dispersion: threshold after calibration, sigma of 24 samples | <= 400 e- | 250 e- (one sample run again after a solver stall) | tt | met |
-| dispersion_raw: before calibration (code 32), printed | none | 3920 e- (raw offset 2.39 mV sigma at AOUT) | tt | printed |
+| dispersion: threshold after calibration, sigma of 24 samples | <= 400 e- | 275 e- (two samples run again after a solver stall) | tt | met |
+| dispersion_raw: before calibration (code 32), printed | none | 3920 e- (make test run of 9ca91e6) | tt | printed |
 | active_power, after READY, trim at code 32 | <= 6 mW | 4.68 mW | tt | met |
 | sleep_current, CLK running, clock gate included | <= 5 uA | 3.25 uA (1.21 at tt) | ff_1p32_85 | met |
 | model_rise: the model's rise against the transistors', 1 pF | <= 15 % | 6.9 % (0.4 at best) | ss_1p08_m20 | met (model) |
 | logic_bench: failures of the self-checking bench | 0 | 0 | RTL | met |
 | logic_reset: unknown outputs after reset and in sleep | 0 | 0 | RTL | met |
 | flow_violations: routing and antenna | 0 | 0 | stock ORFS flow | met |
-| flow_setup, flow_hold: worst slack, slow and fast, 5 % derate | >= 0 ns | 0.396 ns, 0.067 ns | slow, fast | met |
+| flow_setup, flow_hold: worst slack, slow and fast, 5 % derate | >= 0 ns | 0.789 ns, 0.063 ns | slow, fast | met |
 
 The drawn core's own configuration, from the same run, is signed off (SIGNOFF PASS): zero DRC
 errors in the kit's KLayout deck, 69 devices and 10 ports matched by netgen, an area of
@@ -85,16 +86,22 @@ is not caught, since this follower draws nothing in sleep with or without that s
 The project's own rows hold the blocks' budgets. Met: the shifter's share of ENC (23 e- against
 50 e-), the shifter's and follower's own devices (33 e- against 35 e-), the bias lines' share
 (15 e- against 40 e-), the load-line filter's (27 e- against 30 e-), ENC at 5 pF, code 7 at tt
-(374 e- against 450 e-), the preamplifier's gain at the corners and the model's own rise. The
-verdict is SIGNOFF OPEN: what fails is in `signoff/pending`, namely the follower power-down fault
-and the project's rows that are missed: the bias lines' settling time (0.33 us at tt against 0.1
-us, 0.50 us against 0.2 us), the DAC's range at the fast corners (11.07 mV against 12.5 mV), the
-preamplifier's gain at one crossing (5.98 against 6) and the threshold sample's cost (82800-87800
-ngspice iterations against 60000).
+(374 e- against 450 e-), the preamplifier's gain at the corners, the dispersion's target (275 e-
+against 300 e-) and the model's own rise. The verdict is SIGNOFF OPEN: what fails is in
+`signoff/pending`, namely the follower power-down fault and the project's rows that are missed:
+the bias lines' settling time (0.33 us at tt against 0.1 us, 0.50 us against 0.2 us), the DAC's
+range at the fast corners (11.07 mV against 12.5 mV), the preamplifier's gain at one crossing
+(5.98 against 6), the threshold sample's cost (56300-58700 ngspice iterations against 60000, and
+two samples over it that stalled and ran again), the noise at the comparator's decision (382 uV
+against 337 uV at ss_1p08_85) and the reset's tail (1.76 mV against 0.05 mV at tt).
 
-The run's 153 CPU-minutes are over the 150 that the project budgets for a two-core machine
-[S5]: the threshold bench takes 67 of them and the wake bench 30, both set by the length of the
-logic's wake-up sequence (doc/failures.md, entries 26 and 28).
+The wake-up sequence is shorter than the first release's (READY 1.25-1.40 us after EN against
+1.78-1.88 us): reset from 40 cycles, a wait after the release bounded at 44, two vote rounds of
+16 decisions. The CI run of commit 74eb068 on a clean clone took 104.8 CPU-minutes (user plus system time)
+and 19.0 minutes on 8 cores, within the 150 CPU-minutes that the project budgets for a two-core
+machine [S5] (doc/failures.md, entries 26 and 28). Its faults check was spoilt by an earlier run
+left writing in the same folder (one fault read "holds files that signoff did not write"); the
+faults were run again alone on that clone.
 
 ## 3. Core layout
 
@@ -115,11 +122,11 @@ On a fresh machine of this kind (ngspice 45 with d_cosim, Icarus Verilog, Magic,
 Yosys, OpenROAD-flow-scripts, the IHP kit and the sign-off tool are part of it; `.ci/run` checks
 for them and installs the rest):
 
-    make wake CORNER=ss_1p08_m20   # wake-up, calibration, trip ramp, 1.5k and 15k e- pulses (8 min)
+    make wake CORNER=ss_1p08_m20   # wake-up, calibration, trip ramp, 1.5k and 15k e- pulses (5 min)
     make enc CD=5p RG=7            # ENC at one point, tt (about a minute)
     make core-layout               # the core from layout/core.tcl, and its extraction
     make model-check               # the model at tt, its rise against the transistors' (1.5 minutes)
-    make test                      # build, then signoff run on each configuration (29 min, 8 cores)
+    make test                      # build, then signoff run on each configuration (19 min, 8 cores)
 
 `make wake`, `make enc` and `make model-check` print every row that their bench judges, and exit
 non-zero only when a row of the specification that binds at that corner is missed or not
@@ -132,8 +139,10 @@ about 4 minutes), `make core-png`, `make crossings` (each block's shortest bench
 corner crossings, doc/crossings.md), and three records too long for CI, each written to `doc/`
 with the run that made it: `make enc-map` (ENC against Cd and code on transistors, 72 points
 three at a time, 23 minutes with other runs beside it), `make dispersion-model` (1000 model
-channels beside the 24 transistor samples) and `make plots` (the datasheet's plots, with
-Debian's gnuplot).
+channels beside the 24 transistor samples), `make wake-mismatch` (the wake bench at
+ss_1p08_m20 over 8 mismatch samples, four at a time, doc/wake_mismatch.md) and `make plots` (the
+datasheet's plots, with Debian's gnuplot). `make logic-cases` writes the logic bench's sample
+streams in `tests/cases` from the RTL.
 
 ## 5. Sign-off
 

@@ -87,8 +87,10 @@ to set once a chip.
 
 ## 4. Results
 
-The table holds every row of the specification from a run of `make test`, the command that CI
-runs (commit f5d16cd, 2026-12-24, in a working copy: 153 CPU-minutes, 28.7 minutes on 8 cores).
+The table holds every row of the specification from the CI run (`.ci/run`, which calls
+`make test`) of commit 4156f85 on a clean clone, 2026-12-24, except the model's rows, which that
+run lost to a time-out at one corner (doc/failures.md, entry 35) and which come from the CI run of
+commit 74eb068.
 Figures are from the transistor benches with the core as its C-only extraction (Magic, parallel
 fingers merged) and the other blocks as schematics, except model_rise (the real-number model
 against transistors) and the logic's rows (RTL and the stock flow). Margin is to the limit at
@@ -101,12 +103,12 @@ the worst corner.
 | phase_margin: Cd 1-5 pF at each code, and the reset state | >= 45 deg | 70.2 deg (90 points) | ff_1p32_85 | 25.2 deg | core schematic |
 | enc_1p: ENC at 1 pF, code 0, 20 ns CR-RC | <= 500 e- | 218 e- (174 at tt) | ff_1p32_85 | 282 e- | extracted core, .noise |
 | enc_1p_stretch | <= 250 e- | 218 e- | ff_1p32_85 | 32 e- | extracted core, .noise |
-| wake: EN to READY, 1 and 5 pF | <= 2 us | 1.88 us (1.78 at tt) | ss_1p08_m20 | 0.12 us | transistors with logic |
-| wake_stretch | <= 1 us | 1.78 us at best | every corner | missed | transistors with logic |
+| wake: EN to READY, 1 and 5 pF | <= 2 us | 1.40 us (1.25 at tt) | ss_1p08_m20 | 0.60 us | transistors with logic |
+| wake_stretch | <= 1 us | 1.25 us at best | every corner | missed | transistors with logic |
 | hit_15k, job_tt: a 15k e- pulse after READY fires | 1 | 1 | every corner | | transistors with logic |
 | false_hits: none from READY to the pulse | 0 | 0 | every corner | | transistors with logic |
 | bias_startup: lines settled before the reset ends | 1 | 1 | every corner | | transistors with logic |
-| dispersion: threshold after calibration | <= 400 e- | 250 e- (24 samples) | tt | 150 e- | transistors, mismatch |
+| dispersion: threshold after calibration | <= 400 e- | 275 e- (24 samples) | tt | 125 e- | transistors, mismatch |
 | dispersion_raw: before calibration, printed | none | 3920 e- | tt | | transistors, mismatch |
 | active_power | <= 6 mW | 4.68 mW | tt | 1.32 mW | transistors |
 | sleep_current, CLK running | <= 5 uA | 3.25 uA | ff_1p32_85 | 1.75 uA | transistors, kit clock gate |
@@ -114,8 +116,8 @@ the worst corner.
 | logic_bench: failures of the self-checking bench | 0 | 0 | | | RTL around the model |
 | logic_reset: unknown outputs in Icarus | 0 | 0 | | | RTL |
 | flow_violations: routing and antenna | 0 | 0 | | | stock ORFS flow |
-| flow_setup: worst setup slack, slow and fast | >= 0 ns | 0.396 ns | slow | 0.396 ns | stock ORFS flow |
-| flow_hold: worst hold slack, slow and fast | >= 0 ns | 0.067 ns | fast | 0.067 ns | stock ORFS flow |
+| flow_setup: worst setup slack, slow and fast | >= 0 ns | 0.789 ns | slow | 0.789 ns | stock ORFS flow |
+| flow_hold: worst hold slack, slow and fast | >= 0 ns | 0.063 ns | fast | 0.063 ns | stock ORFS flow |
 
 The drawn core's own configuration (`signoff/core.toml`) is signed off in the same run: zero DRC
 errors in the kit's KLayout deck, an LVS match by netgen (69 devices, 10 ports), and a CSAOUT
@@ -246,37 +248,29 @@ must, with no hit from READY to that pulse outside the ramp (rows hit_15k and fa
 
 The threshold bench draws mismatch in every block of the channel (24 fixed-seed samples, tt),
 adds the channel's noise and the comparator's own noise (sized from `.noise`) to the calibration
-transient, and finds each trip point with a servo on dVth:
+transient, and finds each trip point with a servo on dVth (the run that section 4 names):
 
 | figure | value |
 |---|---|
-| raw offset at AOUT, channel against replica | 2.39 mV sigma |
-| threshold dispersion before calibration (code 32) | 3920 e- rms |
-| threshold dispersion after calibration | 250 e- rms |
-| calibrated trip point from balance | 0.38 LSB rms (none beyond 1 LSB) |
-| LSB at AOUT | 0.405 mV (0.389-0.425 over the samples) |
-| noise at AOUT: below and above 5 MHz, comparator | 101, 186, 365 uV rms (sample 1) |
+| threshold dispersion after calibration | 275 e- rms |
+| calibrated trip point from balance | 0.43 LSB rms (none beyond 1 LSB) |
+| noise at AOUT: below and above 5 MHz, comparator | 101, 186, 281 uV rms (sample 1) |
+| ngspice iterations a sample | 56341-58714 (22 samples), 60783 and 85457 (two retried) |
 
-The figures are from the run that section 4 names. A sample costs 82800-87800 ngspice iterations
-(147-177 s of analysis on one core), against the project's row of 60000 (section 12). The
-calibration run starts awake with the reset on and runs the logic's whole sequence; a servo on
-dVth after READY finds the calibrated trip point, noise-free, with its current off for 2 ns about
-each decision.
+The calibration run starts awake with the reset on and runs the logic's whole sequence, 124
+cycles to READY at tt. A noise-free servo on dVth after READY, in eight steps from 1.6 mV to
+12.5 uV with its current off for 2 ns about each decision, starts at the static balance at code
+32 moved one LSB a code to the final code and finds the calibrated trip point. The raw trip point
+is the calibrated one moved back alike, so the DAC's integral nonlinearity at the final code, a
+few tenths of an LSB, stays in it; the dispersion before calibration reads 3920 e- rms (make
+test run of commit 9ca91e6). Two samples stalled at a decision and ran again at reltol 2e-4
+(named on their lines in the run); each counts its stalled attempt and its retry, which take
+them over the project's row of 60000 iterations (section 12).
 
-The model (section 10) extends the record. `make dispersion-model` draws 1000 channels' raw
-offsets from the 24 samples' mean and sigma and runs each one's wake-up with its own noise
-seed (doc/dispersion_model.md, where the run is named):
-
-| figure | 24 transistor samples | 1000 model channels |
-|---|---|---|
-| threshold dispersion before calibration (e- rms) | 3920 | 3891 |
-| threshold dispersion after calibration (e- rms) | 250 | 247 |
-
-The model's calibrated error has a sigma of 0.38 LSB (0.38 LSB rms in the transistor samples)
-and a mean of +0.15 LSB. The vote rounds its estimate half up, and a shift common to every
-channel is taken up by dVth. Every model channel reached READY inside the DAC's range. One of
-the 24 transistor samples (sample 3) was run again with reltol 1e-3 after a solver stall at a
-decision during the search (named on its line in the run).
+`make dispersion-model` (doc/dispersion_model.md) draws 1000 model channels' raw offsets from
+the 24 samples and runs each one's wake-up with its own noise seed. Its record is from the first
+release's sequence (commit f5d16cd: 247 e- for the model against 250 e- for the transistors) and
+was not rerun on this one.
 
 ## 9. Power and area
 
@@ -540,10 +534,15 @@ These are missed and stand in `signoff/pending`, each with its figure and reason
 | bias_lines_tt, bias_lines | 0.1 us at tt, 0.2 us | 0.33 us, 0.50 us | tt, ss_1p08_m20 |
 | dac_range_low, dac_range_high | >= 12.5 mV | 11.43, 11.07 mV | ff_1p32_m20 |
 | preamp_gain_crossing | 6-10 | 5.98 | ff, 85 C, 1.08 V |
-| threshold_time: ngspice iterations a sample | <= 60000 | 82825-87770 | tt |
+| threshold_time: ngspice iterations a sample | <= 60000 | 56341-58714, two retried samples 60783 and 85457 | tt |
+| decision_noise: noise at the comparator's decision | <= 337 uV | 382 uV (290-382) | ss_1p08_85 |
+| reset_tail: AOUT 200 ns after the reset's release | <= 0.05 mV | 1.76 mV (0.38-1.76) | tt |
 
-The bias lines still settle before the reset ends (bias_startup), 31 LSB still cover 4 sigma of
-the raw offset, and the LSB and pole stay in their windows at the crossing. The run took
-153 CPU-minutes, over the project's 150 [S5] (doc/failures.md, entry 28), and at one corner
-crossing the wake bench's 5 pF baseline drift sits on its 0.1 mV bound (doc/crossings.md;
-doc/failures.md, entry 29).
+These are met: dispersion_target (275 e- against 300 e-, tt, 24 samples) and the others of the
+table above. The bias lines still settle before the reset ends (bias_startup), 31 LSB still
+cover 4 sigma of the raw offset, and the LSB and pole stay in their windows at the crossing.
+The run's CPU time is in the README [S5]. Not rerun on this sequence: the corner crossings
+(doc/crossings.md, run on commit f5d16cd, where one crossing's 5 pF baseline drift sat on its
+0.1 mV bound: doc/failures.md, entry 29), the model's dispersion record (section 8) and
+`make wake-mismatch`, which holds READY within 1.5 us at ss_1p08_m20 over 8 mismatch samples
+and has no record yet.

@@ -303,7 +303,7 @@ so and gives no figure.
   the make test run of commit f5d16cd; sample 3 stalled earlier, in the search at 0.645 us, and
   ran again at reltol 1e-3 (0.83 LSB), as the bench's retry does.
 
-## 28. CI over its 150 CPU-minutes (three attempts; still open)
+## 28. CI over its 150 CPU-minutes (four attempts)
 - What: `make test`, the command that CI runs, took 272 CPU-minutes at commit fda47ad (CI run
   on a clean clone) against the 150 that let it land on a two-core machine [S5].
 - Cause: two benches simulate the logic's whole wake-up sequence on the full channel, a
@@ -320,8 +320,10 @@ so and gives no figure.
   CPU-minutes (make test, 28.7 minutes). By bench (each run's span, one core each): threshold
   67 minutes, wake 30, the planted faults 27, power 8.6, the flow 7.2, model 6.3, stability 5.9,
   noise 4.5, rise 2.1.
+- Attempt 4 (commit 74eb068): the shorter sequence of entry 30 and the threshold sample of entry
+  26's attempt 4: 104.8 CPU-minutes (user 104m7s, system 0m43s) and 19.0 minutes on 8 cores, within the 150 [S5] (the CI run of that commit on a clean clone).
 - Open: the shorter sequence of the fast wake-up (architecture.md, wake-up timeline) shortens
-  both benches; the model bench's sweep step was tried at 4 mV in place of 1 mV and saved
+  both benches further; the model bench's sweep step was tried at 4 mV in place of 1 mV and saved
   nothing (78 s against 79 s at tt), so it stays.
 
 ## 29. The 5 pF baseline drift on its bound at one crossing (wake bench; still open)
