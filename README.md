@@ -44,9 +44,11 @@ is `flow/flow.tcl`. In the benches every digital input reaches the channel from 
 ## 2. Results
 
 Every row of the specification, from the CI run (`.ci/run`, which calls `make test`) of commit
-4156f85 on a clean clone (2026-12-24, 8 cores, with other runs beside it); the model's rows, which
-that run lost to a time-out at one corner, are from the CI run of commit 74eb068, whose CPU time
-is given below. The corners are tt, ss_1p08_m20, ss_1p08_85, ff_1p32_m20 and
+4156f85 on a clean clone (2026-12-24, 8 cores, with other runs beside it); the wake rows are
+read from the make test run of commit 9ca91e6 (the same wake bench, logic and blocks), and the
+model's rows, which the CI run lost to a time-out at one corner, keep the make test run of commit
+f5d16cd (a signoff sim of the model bench at ff_1p32_85 on commit 74eb068 gave the same 0.40 %
+and 2.31 ns). The CPU time below is that of the CI run of commit 74eb068. The corners are tt, ss_1p08_m20, ss_1p08_85, ff_1p32_m20 and
 ff_1p32_85. The core is simulated from its extraction (Magic's, C only, parallel fingers merged:
 `layout/extract.tcl`) in the rise, noise, wake, power and model benches; the other blocks are not
 drawn, so signoff says "on the schematic". `doc/datasheet.md` gives the margins, the sources and

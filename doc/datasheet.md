@@ -88,9 +88,10 @@ to set once a chip.
 ## 4. Results
 
 The table holds every row of the specification from the CI run (`.ci/run`, which calls
-`make test`) of commit 4156f85 on a clean clone, 2026-12-24, except the model's rows, which that
-run lost to a time-out at one corner (doc/failures.md, entry 35) and which come from the CI run of
-commit 74eb068.
+`make test`) of commit 4156f85 on a clean clone, 2026-12-24, except the wake rows, read from the make test run of commit 9ca91e6 (the same wake bench, logic
+and blocks), and the model's rows, which that run lost to a time-out at one corner
+(doc/failures.md, entry 35): they keep the make test run of commit f5d16cd, and a signoff sim of
+the model bench at ff_1p32_85 on commit 74eb068 gave the same 0.40 % and 2.31 ns.
 Figures are from the transistor benches with the core as its C-only extraction (Magic, parallel
 fingers merged) and the other blocks as schematics, except model_rise (the real-number model
 against transistors) and the logic's rows (RTL and the stock flow). Margin is to the limit at
@@ -184,7 +185,8 @@ from `.noise` with the whole channel awake at code 32: the preamplifier's output
 its own), and the StrongARM pair's own noise before regeneration. The project's row
 decision_noise holds it to 337 uV rms, 1e-6 noise hits a decision at dVth = 1.6 mV. The table
 gives it at each corner with the noise hits a decision (a Gaussian tail), and the lowest dVth
-for 1e-6 (the run that section 4 names):
+for 1e-6 (disc_noise in the make test run of commit 9ca91e6; no bench or block that it reads
+changed after that commit):
 
 | corner | at the decision (uV rms) | channel and preamplifier | latch | hits at 1.2 mV | hits at 1.6 mV | hits at 2.0 mV | dVth for 1e-6 |
 |---|---|---|---|---|---|---|---|
@@ -209,7 +211,8 @@ The AOUT step for 15k electrons in 0.1 ns at tt (rise bench through `make plots`
 
 EN rises after a sleep that has reached its leakage state. The phases at tt and at the slowest
 corner are below, from the wake bench (EN at 0.1 us; times after EN, the worse of the 1 pF and
-5 pF cases; the run that section 4 names):
+5 pF cases; the make test run of commit 9ca91e6, whose wake bench, logic and blocks are those
+of the CI run that section 4 names):
 
 | phase | tt | ss_1p08_m20 | budget of the plan |
 |---|---|---|---|
@@ -254,7 +257,6 @@ transient, and finds each trip point with a servo on dVth (the run that section 
 |---|---|
 | threshold dispersion after calibration | 275 e- rms |
 | calibrated trip point from balance | 0.43 LSB rms (none beyond 1 LSB) |
-| noise at AOUT: below and above 5 MHz, comparator | 101, 186, 281 uV rms (sample 1) |
 | ngspice iterations a sample | 56341-58714 (22 samples), 60783 and 85457 (two retried) |
 
 The calibration run starts awake with the reset on and runs the logic's whole sequence, 124
@@ -461,7 +463,7 @@ was kept, and 31 LSB at the smallest LSB (11.1 mV) still cover 4 sigma of the ra
 
 The disc_noise bench estimates the comparator's own noise referred to AOUT from `.noise` (the
 preamplifier's output noise over its gain, and the StrongARM's input pair before regeneration,
-its gates held at the preamplifier's levels without its noise):
+its gates held at the preamplifier's levels without its noise; make test run of commit 9ca91e6):
 
 | noise at AOUT (uV rms) | tt | ss_1p08_m20 | ss_1p08_85 | ff_1p32_m20 | ff_1p32_85 |
 |---|---|---|---|---|---|
@@ -500,7 +502,8 @@ and all blocks rerun on 2026-12-24 on the sources of commit f5d16cd, the others 
 The budget is 2.7 mV sigma for all blocks together, so that 4 sigma fits the DAC's smallest
 range (31 LSB of 0.357 mV at ff_1p32_m20, 11.1 mV); the channel reads 1.71 mV here, a static
 balance of the preamplifier. The threshold bench's clocked raw trip point, which adds the latch's
-own offset, gives 2.39 mV sigma (the run that section 4 names, 24 samples), within the budget.
+own offset, gave 2.39 mV sigma (make test run of commit f5d16cd, 24 samples, with the clocked
+raw search since dropped from the threshold bench), within the budget.
 The core is its schematic with estimated wire loads here, as in the threshold bench, so that S1
 draws one mismatch for each of its eight devices. The same runs print the offset that a sampled
 replica would add: 1.37 mV sigma (sampled=31), for the datasheet's VTH setting.
