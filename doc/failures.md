@@ -349,9 +349,9 @@ so and gives no figure.
   With the reset at 30 cycles and the settling bound at 60, ff_1p32_85 missed alike (0.13 and
   0.15 mV), while tt, ss_1p08_m20, ss_1p08_85 and ff_1p32_m20 met it at 1.11-1.56 us (wake bench
   at each corner under signoff sim, counts set in a copy, not kept).
-- Cause: the reset's release puts 0.8-2.7 fC on IN (the transmission gate's channel charge;
-  an estimate against an ideal switch on a scratch deck of bias, core and shifter, not kept),
-  so AOUT is 0.6-1.8 mV off 200 ns after the release and settles with Rf*Cf. At ff_1p32_85
+- Cause: the reset's release puts the transmission gate's channel charge on IN (an estimate
+  against an ideal switch on a scratch deck, not kept), so AOUT is 0.38-1.76 mV off 200 ns after
+  the release (wake bench's tail) and settles with Rf*Cf. At ff_1p32_85
   AOUT with the reset on still falls with ~80 ns at 430 ns after EN, and the filters bypassed
   during the reset hold that unsettled level after it, so it returns only with their own time
   constants.
@@ -363,17 +363,16 @@ so and gives no figure.
 
 ## 31. A near-minimum reset switch: small injection, weak reset (scratch deck; not kept)
 - What: the reset switch at NMOS 0.22 um and PMOS 0.15 um with dummies on IN of the other phase
-  left within 0.03 fC on IN on the schematic, but 0.10-0.20 fC on the extracted core; the reset
-  then left AOUT 20 mV off its level at a release 400 ns after EN at ss_1p08_m20, and the drawn
-  core's noise_shifter_own read 35.96 e- against its 35 e-.
+  cut the release's charge on IN (a scratch deck, not kept), but the reset then left AOUT off its
+  level at a release 400 ns after EN at ss_1p08_m20, and the drawn core's noise_shifter_own read
+  35.96 e- against its 35 e- (noise bench, signoff sim on that branch).
 - Cause: the small switch's on-resistance at mid-rail at the slow corners; and Magic gave the
   net IN's pooled diffusion area to the PMOS switch, whose well is rr, so a junction joined IN
   and rr as extra feedback capacitance (charge gain 0.576 against 0.619 mV/ke-).
 - Fix: none kept; the switch is back at 2 and 4 um. Smaller injection and a strong reset at
-  mid-rail pull against each other (1 and 2 um with half-size dummies gave -0.73, -0.03 and
-  -0.92 fC at tt, ss_1p08_m20 and ff_1p32_m20, with the reset as fast as today); even an ideal
-  switch left 0.1-0.4 mV at 200 ns, a part not yet traced. A two-phase release or matched edges
-  on rsl and rslb are the next candidates.
+  mid-rail pull against each other (scratch sweeps of the switch and dummy sizes, not kept), and
+  even an ideal switch left a tail at 200 ns, a part not yet traced. A two-phase release or
+  matched edges on rsl and rslb are the next candidates.
 
 ## 32. Cascodes in the bias block did not speed the lines (wake bench; not kept)
 - What: cascodes on the reference's PMOS copy, the NMOS diode and the vbp copy left the slowest
@@ -382,10 +381,9 @@ so and gives no figure.
   LSB to 0.339 mV at ff_1p32_m20. Shorter NMOS reference units (1.5 and 3 um) gained 20 ns and
   raised the bias's share of the raw offset from 0.62 to 0.77 mV (offset bench, tt).
 - Cause: the lines' users set the time. In the 5 pF case CSAOUT falls from near VDD ~230 ns
-  after EN and kicks vbls by up to 43 % through the shift source, and vbp charges the load-line
-  filter's 6.6 pF through its 2 and 4 um bypass gate (-14 % at 240 ns at ss_1p08_m20; a 4x gate
-  gave -4 %, scratch copy of the core). The constant-gm loop settles with ~60 ns, which holds
-  vbpre near 0.25 us. The uncascoded vbdac's rise with supply is what keeps the LSB inside its
+  after EN and kicks vbls through the shift source, and vbp charges the load-line filter's
+  6.6 pF through its 2 and 4 um bypass gate (a scratch deck, not kept). The constant-gm loop
+  settles slowly, which holds vbpre near 0.25 us (wake bench). The uncascoded vbdac's rise with supply is what keeps the LSB inside its
   window across the corners.
 - Fix: none kept; the bias block is as at commit c9c0629. The users must change: CSAOUT (or the
   shift source's drain) kept off VDD in the 5 pF reset, a stronger load-line bypass, then a
