@@ -1,8 +1,9 @@
-power: active power at typical and power-down supply current (figures power.active_mw, power.sleep_ua)
+power: active power at typical and the channel's power-down supply current (power.active_mw, power.channel_sleep_ua)
 * ---------------------------------------------------------------------------
 * power.sp  Sleep current and active power of the channel
 * ---------------------------------------------------------------------------
-* The logic's registers are not in ngspice (their clock power and leakage are in the datasheet).
+* The logic runs under d_cosim here; benches/power_logic.tcl adds its cells' sleep current on
+* transistors (power.sleep_ua), and its active power is the flow's.
 .include $ROOT/blocks/core.spice
 .include $ROOT/blocks/channel.spice
 .include $ROOT/benches/logic.inc
@@ -42,12 +43,12 @@ set noaskquit
 save i(Vdd) v(ready) v(vdd)
 tran 10n 1.65u 0 0.5n
 meas tran isleep avg i(Vdd) from=50n to=250n
-let sleep_ua = -isleep*1e6
+let channel_sleep_ua = -isleep*1e6
 meas tran tready when v(ready)=0.6 rise=1
 let tend = tready + 200e-9
 meas tran iact avg i(Vdd) from=$&tready to=$&tend
 meas tran vddv find v(vdd) at=100n
-print sleep_ua
+print channel_sleep_ua
 let active_mw = -iact*1e3*vddv
 print active_mw
 .endc

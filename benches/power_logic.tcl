@@ -1,0 +1,84 @@
+# ---------------------------------------------------------------------------
+# power_logic.tcl  The logic's sleep current on transistors
+# ---------------------------------------------------------------------------
+# Runs after each run of benches/power.sp, in its folder. The logic maps to the kit's cells
+# (yosys, typical Liberty) and sleeps on transistors in one operating point at the run's corner:
+# EN low, every register in reset. The kit's clock gate on CLK is left out here: the deck runs
+# it on the running clock, so its current is in channel_sleep_ua.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set dir  $::env(SIGNOFF_DIR)
+source [file join $root benches cellnet.tcl]
+
+proc fail {msg} { puts stderr "power_logic: $msg"; exit 1 }
+proc slurp {path} {
+    if {![file readable $path]} { fail "$path is missing" }
+    set f [open $path]; set text [read $f]; close $f
+    return $text
+}
+
+# ---------------------------------------------------------------------------
+# Corner and the deck's channel figure
+# ---------------------------------------------------------------------------
+# The corner's lines are the deck's own, above its cells.
+set head ""
+foreach line [split [slurp [file join $dir run.sp]] \n] {
+    if {[regexp -nocase {^\.include\s+cells\.spice} $line]} break
+    if {[regexp -nocase {^\.(lib|option|options|temp|param)\s} $line]} { append head $line \n }
+}
+if {![regexp -nocase -line {^\.temp\s} $head] || ![regexp -nocase -line {^\.param\s+vdd=} $head]} {
+    fail "run.sp has no corner lines above its cells"
+}
+if {![regexp -line {^channel_sleep_ua = (\S+)} [slurp [file join $dir run.log]] -> channel]} {
+    fail "run.log has no channel_sleep_ua"
+}
+
+# ---------------------------------------------------------------------------
+# Cells
+# ---------------------------------------------------------------------------
+if {[catch {
+    set json [cellnet::synth [file join $root rtl cal_sar.sv] cal_sar $dir]
+    lassign [cellnet::spice $json {} {u_clock_gate VSS}] cells counts
+} message]} { fail $message }
+set f [open [file join $dir logic_cells.spice] w]; puts $f $cells; close $f
+set n 0; dict for {type c} $counts { incr n $c }
+
+# ---------------------------------------------------------------------------
+# Operating point in sleep
+# ---------------------------------------------------------------------------
+# HIT low (the discriminator's sleep value), CAL_EN high (its operating value), CLK low.
+set f [open [file join $dir logic_sleep.sp] w]
+puts $f "power_logic: the logic asleep on transistors
+$head.include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include logic_cells.spice
+Vdl vdl 0 {vdd}
+Ven en 0 0
+Vclk clk 0 0
+Vcal cal_en 0 {vdd}
+Vhit hit 0 0
+Xlogic clk en cal_en hit rst pwr ready d0 d1 d2 d3 d4 d5 vdl 0 cal_sar
+.control
+set noaskquit
+op
+let logic_sleep_ua = -i(Vdl)*1e6
+print logic_sleep_ua
+.endc
+.end"
+close $f
+set log [file join $dir logic_sleep.log]
+cd $dir
+catch {exec ngspice -b [file join $dir logic_sleep.sp] > $log 2>@1}
+set text [slurp $log]
+if {[regexp -line {^.*(Error|error:|aborted|singular|mismatched).*$} $text err]} {
+    fail "ngspice failed in logic_sleep: [string trim $err]"
+}
+if {![regexp -line {^logic_sleep_ua = (\S+)} $text -> logic] || ![string is double -strict $logic]} {
+    fail "logic_sleep.log has no logic_sleep_ua"
+}
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+puts "power_logic: $n cells on transistors (clock gate in the deck)"
+puts "logic_sleep_ua = [format %.4f $logic]"
+puts "sleep_ua = [format %.4f [expr {$channel + $logic}]]"
