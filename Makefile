@@ -7,7 +7,7 @@ RG ?= 0
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl wake enc enc-map plots test core-layout core-png crossings model-check dispersion-model logic-cases wake-mismatch unit clean
+.PHONY: all rtl wake enc enc-map plots test core-layout core-png crossings model-check dispersion-model logic-cases logic-rail wake-mismatch unit clean
 
 all: rtl
 
@@ -105,6 +105,12 @@ dispersion-model: build/layout/core.gds
 # The logic bench's sample streams in tests/cases, from the RTL (rerun after a count changes).
 logic-cases:
 	tclsh scripts/logic_cases.tcl
+
+# The logic on the kit's transistor cells behind its supply switch: the switched rail at wake-up
+# against the reset's release, at ss_1p08_m20 and ff_1p32_m20, into doc/logic_rail.md (about 5
+# minutes, both corners at once). Exits 1 if a corner misses.
+logic-rail:
+	tclsh scripts/logic_rail.tcl
 
 # Known answers for the project's own measurement code (tcltest).
 unit:

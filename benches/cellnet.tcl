@@ -21,7 +21,7 @@ proc cellnet::synth {sources top dir} {
     set ys [file join $dir synth.ys]
     set f [open $ys w]
     puts $f "read_liberty -lib $lib"
-    puts $f "read_slang $sources"
+    puts $f "read_slang --keep-hierarchy $sources"
     puts $f "synth -top $top"
     puts $f "dfflibmap -liberty $lib"
     puts $f "abc -liberty $lib"
@@ -52,7 +52,8 @@ proc cellnet::pins {} {
 # JSON to SPICE
 # ---------------------------------------------------------------------------
 # rails: module -> {power ground} of its instances' rails where a module sits on a rail other
-# than its parent's (the switched domain); such a rail becomes an extra port of the parent.
+# than its parent's (the switched domain); such a rail becomes an extra port of the top. A
+# module's name is matched as a prefix: yosys names a kept module after its instance.
 # drop: instance names left out, each with the net its output is tied to instead.
 proc cellnet::spice {json {rails {}} {drop {}}} {
     set f [open $json]; set data [json::json2dict [read $f]]; close $f
@@ -124,8 +125,9 @@ proc cellnet::spice {json {rails {}} {drop {}}} {
                 dict for {pname p} [dict get $sub ports] {
                     foreach bit [dict get $conn $pname] { lappend args [{*}$net $bit] }
                 }
-                set r [expr {[dict exists $rails $type] ? [dict get $rails $type] : {VDD VSS}}]
-                append body "X$n $args $r $type\n"
+                set r {VDD VSS}
+                dict for {key rail} $rails { if {[string match $key* $type]} { set r $rail } }
+                append body "X$n $args $r [regsub -all {[^A-Za-z0-9_]} $type _]\n"
                 continue
             }
             if {![dict exists $pins $type]} { error "$type is not in the kit's SPICE netlist" }
@@ -141,7 +143,8 @@ proc cellnet::spice {json {rails {}} {drop {}}} {
         set top [expr {[dict exists $m attributes top] ? " (top)" : ""}]
         set extra [expr {[llength $extra] && [dict exists $m attributes top] ? $extra : {}}]
         append out "* $mname$top: $n instances\n"
-        append out ".subckt $mname $ports $extra VDD VSS\n$body.ends $mname\n\n"
+        set sname [regsub -all {[^A-Za-z0-9_]} $mname _]
+        append out ".subckt $sname $ports $extra VDD VSS\n$body.ends $sname\n\n"
     }
     return [list $out $counts]
 }

@@ -2,9 +2,10 @@
 # power_logic.tcl  The logic's sleep current on transistors
 # ---------------------------------------------------------------------------
 # Runs after each run of benches/power.sp, in its folder. The logic maps to the kit's cells
-# (yosys, typical Liberty) and sleeps on transistors in one operating point at the run's corner:
-# EN low, every register in reset. The kit's clock gate on CLK is left out here: the deck runs
-# it on the running clock, so its current is in channel_sleep_ua.
+# (yosys, typical Liberty, benches/cellnet.tcl) and sleeps on transistors in one operating point
+# at the run's corner: EN low, the always-on part on VDD, the sequencer behind its supply switch
+# (blocks/logic_switch.spice). The kit's clock gate on CLK is left out here: the deck runs it on
+# the running clock, so its current is in channel_sleep_ua.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set dir  $::env(SIGNOFF_DIR)
@@ -38,30 +39,33 @@ if {![regexp -line {^channel_sleep_ua = (\S+)} [slurp [file join $dir run.log]] 
 # ---------------------------------------------------------------------------
 if {[catch {
     set json [cellnet::synth [file join $root rtl cal_sar.sv] cal_sar $dir]
-    lassign [cellnet::spice $json {} {u_clock_gate VSS}] cells counts
+    lassign [cellnet::spice $json {cal_sar_core {VDDL VSS}} {u_clock_gate VSS}] cells counts
 } message]} { fail $message }
 set f [open [file join $dir logic_cells.spice] w]; puts $f $cells; close $f
-set n 0; dict for {type c} $counts { incr n $c }
 
 # ---------------------------------------------------------------------------
 # Operating point in sleep
 # ---------------------------------------------------------------------------
 # HIT low (the discriminator's sleep value), CAL_EN high (its operating value), CLK low.
+# vddl is the switched rail.
 set f [open [file join $dir logic_sleep.sp] w]
 puts $f "power_logic: the logic asleep on transistors
 $head.include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include logic_cells.spice
+.include $root/blocks/logic_switch.spice
 Vdl vdl 0 {vdd}
+Xsw en vddl vdl 0 logic_switch
 Ven en 0 0
 Vclk clk 0 0
 Vcal cal_en 0 {vdd}
 Vhit hit 0 0
-Xlogic clk en cal_en hit rst pwr ready d0 d1 d2 d3 d4 d5 vdl 0 cal_sar
+Xlogic clk en cal_en hit rst pwr ready d0 d1 d2 d3 d4 d5 vddl vdl 0 cal_sar
 .control
 set noaskquit
 op
 let logic_sleep_ua = -i(Vdl)*1e6
-print logic_sleep_ua
+let vddl_mv = v(vddl)*1e3
+print logic_sleep_ua vddl_mv
 .endc
 .end"
 close $f
@@ -72,13 +76,19 @@ set text [slurp $log]
 if {[regexp -line {^.*(Error|error:|aborted|singular|mismatched).*$} $text err]} {
     fail "ngspice failed in logic_sleep: [string trim $err]"
 }
-if {![regexp -line {^logic_sleep_ua = (\S+)} $text -> logic] || ![string is double -strict $logic]} {
-    fail "logic_sleep.log has no logic_sleep_ua"
+foreach {name var} {logic_sleep_ua logic vddl_mv vddl} {
+    if {![regexp -line "^$name = (\\S+)" $text -> $var] || ![string is double -strict [set $var]]} {
+        fail "logic_sleep.log has no $name"
+    }
 }
 
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
-puts "power_logic: $n cells on transistors (clock gate in the deck)"
+set on  [regexp -all -line {^X\S+ .* VDD VSS sg13g2_} [lindex [regexp -inline {\.subckt cal_sar .*?\.ends} $cells] 0]]
+set off [regexp -all -line {^X\S+ .* VDD VSS sg13g2_} [lindex [regexp -inline {\.subckt cal_sar_core.*?\.ends} $cells] 0]]
+puts "power_logic: on transistors $on always-on cells besides the clock gate, $off switched cells;\
+      switched rail [format %.1f $vddl] mV in sleep"
 puts "logic_sleep_ua = [format %.4f $logic]"
+puts "switched_rail_mv = [format %.2f $vddl]"
 puts "sleep_ua = [format %.4f [expr {$channel + $logic}]]"

@@ -32,27 +32,99 @@ module cal_sar #(
 );
 
   // ---------------------------------------------------------------------------
-  // Clock gates
+  // Always-on part
   // ---------------------------------------------------------------------------
-  // The kit's latch-based gate passes CLK only while EN is high, so in sleep no
-  // register of this block sees a clock edge. A second gate on its output stops
-  // the sequencer once READY is set, so the logic draws no clock power while the
-  // channel takes data; it opens again when EN drops and resets READY.
-  logic gclk, sclk, ready_q;
-  sg13g2_lgcp_1 u_clock_gate (.GCLK(gclk), .CLK(clk),  .GATE(en));
-  sg13g2_lgcp_1 u_run_gate   (.GCLK(sclk), .CLK(gclk), .GATE(~ready_q));
+  // Only this part stays on VDD in sleep: the clock gate, the EN synchroniser and
+  // the output clamps. The sequencer (cal_sar_core) sits behind the supply switch
+  // (blocks/logic_switch.spice), which EN opens; its rail comes up while the
+  // synchroniser still holds its reset.
 
   // ---------------------------------------------------------------------------
-  // Outputs
+  // Clock gate
   // ---------------------------------------------------------------------------
-  logic       rst_q;
+  // The kit's latch-based gate passes CLK only while EN is high, so in sleep no
+  // register of this block sees a clock edge.
+  logic gclk;
+  sg13g2_lgcp_1 u_clock_gate (.GCLK(gclk), .CLK(clk), .GATE(en));
+
+  // ---------------------------------------------------------------------------
+  // Reset: asserted at once when EN falls, released on the second falling edge
+  // ---------------------------------------------------------------------------
+  logic [1:0] en_sync;
+  always_ff @(negedge gclk or negedge en) begin
+    if (!en) en_sync <= 2'b00;
+    else     en_sync <= {en_sync[0], 1'b1};
+  end
+
+  // ---------------------------------------------------------------------------
+  // Sequencer, switched supply
+  // ---------------------------------------------------------------------------
+  logic       rst_q, ready_q;
   logic [5:0] dac_q;
-  // While EN is low the outputs are the sleep values by EN alone (also before
-  // the first clock edge, whatever the registers hold).
-  assign rst   = en ? rst_q   : 1'b1;
-  assign pwr   = en;
-  assign ready = en ? ready_q : 1'b0;
-  assign dac   = en ? dac_q   : 6'd32;
+  cal_sar_core #(
+      .RST_MIN(RST_MIN), .RST_OK_N(RST_OK_N), .RST_MAX(RST_MAX), .AGREE_TOL(AGREE_TOL),
+      .SEARCH_GAP(SEARCH_GAP), .SETTLE_EXTRA(SETTLE_EXTRA), .SETTLE_MAX(SETTLE_MAX),
+      .VOTE_LOG2M(VOTE_LOG2M)
+  ) u_core (
+      .gclk   (gclk),
+      .arst_n (en_sync[1]),
+      .cal_en (cal_en),
+      .hit    (hit),
+      .rst_q  (rst_q),
+      .ready_q(ready_q),
+      .dac_q  (dac_q)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Output clamps
+  // ---------------------------------------------------------------------------
+  // While EN is low the outputs are the sleep values by EN alone, whatever the
+  // switched rail holds. Each clamp's input from the sequencer meets a device in
+  // series that EN holds off, so a sagging input draws no current through it.
+  logic en_n;
+  sg13g2_inv_1 u_en_n   (.Y(en_n),   .A(en));
+  sg13g2_or2_1  u_rst   (.X(rst),    .A(rst_q),    .B(en_n));
+  sg13g2_and2_1 u_ready (.X(ready),  .A(ready_q),  .B(en));
+  sg13g2_or2_1  u_dac5  (.X(dac[5]), .A(dac_q[5]), .B(en_n));
+  sg13g2_and2_1 u_dac4  (.X(dac[4]), .A(dac_q[4]), .B(en));
+  sg13g2_and2_1 u_dac3  (.X(dac[3]), .A(dac_q[3]), .B(en));
+  sg13g2_and2_1 u_dac2  (.X(dac[2]), .A(dac_q[2]), .B(en));
+  sg13g2_and2_1 u_dac1  (.X(dac[1]), .A(dac_q[1]), .B(en));
+  sg13g2_and2_1 u_dac0  (.X(dac[0]), .A(dac_q[0]), .B(en));
+  assign pwr = en;
+
+endmodule
+
+// ---------------------------------------------------------------------------
+// Sequencer
+// ---------------------------------------------------------------------------
+module cal_sar_core #(
+    parameter int RST_MIN      = 40,
+    parameter int RST_OK_N     = 4,
+    parameter int RST_MAX      = 70,
+    parameter int AGREE_TOL    = 0,
+    parameter int SEARCH_GAP   = 6,
+    parameter int SETTLE_EXTRA = 25,
+    parameter int SETTLE_MAX   = 44,
+    parameter int VOTE_LOG2M   = 2
+) (
+    input  logic       gclk,
+    input  logic       arst_n,
+    input  logic       cal_en,
+    input  logic       hit,
+    output logic       rst_q,
+    output logic       ready_q,
+    output logic [5:0] dac_q
+);
+
+  // ---------------------------------------------------------------------------
+  // Clock gate
+  // ---------------------------------------------------------------------------
+  // A second gate stops the sequencer once READY is set, so the logic draws no
+  // clock power while the channel takes data; it opens again when EN drops and
+  // resets READY.
+  logic sclk;
+  sg13g2_lgcp_1 u_run_gate (.GCLK(sclk), .CLK(gclk), .GATE(~ready_q));
 
   // ---------------------------------------------------------------------------
   // Constants
@@ -65,17 +137,6 @@ module cal_sar #(
 
   localparam logic [5:0] CODE_MID = 6'd32;
   localparam logic [5:0] CODE_MAX = 6'd63;
-
-  // ---------------------------------------------------------------------------
-  // Reset: asserted at once when EN falls, released on the second falling edge
-  // ---------------------------------------------------------------------------
-  logic [1:0] en_sync;
-  always_ff @(negedge gclk or negedge en) begin
-    if (!en) en_sync <= 2'b00;
-    else     en_sync <= {en_sync[0], 1'b1};
-  end
-  logic arst_n;
-  assign arst_n = en_sync[1];
 
   // ---------------------------------------------------------------------------
   // State
