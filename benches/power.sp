@@ -22,7 +22,7 @@ Cd in 0 1p
 X1 in aout hit vth clk pwr rst rg0 rg1 rg2 iref d0 d1 d2 d3 d4 d5 vdd 0 channel
 Cmon aout 0 0.5p
 * the logic's clock gate on the channel's supply, raw EN as its enable. Its load is the whole
-* tree's (78 flops at 2.8 fF a clock pin, and the wiring); after READY the second gate cuts most
+* tree's (75 flops at 2.8 fF a clock pin, and the wiring); after READY the second gate cuts most
 * of it, so the active figure is on the safe side.
 Xcg gclk clk en vdd 0 sg13g2_lgcp_1
 Cgclk gclk 0 0.3p

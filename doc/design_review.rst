@@ -125,9 +125,11 @@ locked rows of the specification that the run judges.
      - Logic sleep current
      - serious
      - the kit's clock gate (sg13g2_lgcp_1) on raw EN clocks the logic; a second gate stops the
-       sequencer after READY; the power bench runs the first gate's transistor netlist on the
-       running CLK; the flow's leakage at slow 125 C bounds the gated flops
-     - power bench, CI run, row sleep_current; flow bench (leakage_slow_nw); datasheet
+       sequencer after READY; in sleep a thick-oxide switch cuts the sequencer's rail and clamps
+       hold the outputs (``doc/failures.md``, entry 38)
+     - power bench, CI run, row sleep_current: the first gate on the running CLK, every other
+       cell of the logic on transistors; ``make logic-rail`` (the rail at wake-up); datasheet
+       section 9
    * - R17
      - Logic fault hidden by the vote
      - minor

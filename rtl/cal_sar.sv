@@ -4,23 +4,7 @@
 
 `timescale 1ns / 1ps
 
-// Counts are in CLK cycles of 10 ns.  RST_MIN holds the reset until the filters
-// bypassed while RST is high hold settled lines (400 ns at ff_1p32_85); the
-// coarse searches and SETTLE_EXTRA wait out the release's tail, and SETTLE_MAX
-// bounds that wait at 2.6 Rf*Cf at ss_1p08_m20; each vote round is 16
-// decisions, and the two rounds span two Rf*Cf at ss_1p08_m20.  Two searches
-// must agree exactly: within 1 LSB, two noisy searches 120 ns apart agreed on a
-// tail that moved 2 LSB between them (logic bench, scenario slow, seed 17).
-module cal_sar #(
-    parameter int RST_MIN      = 40,
-    parameter int RST_OK_N     = 4,
-    parameter int RST_MAX      = 70,
-    parameter int AGREE_TOL    = 0,
-    parameter int SEARCH_GAP   = 6,
-    parameter int SETTLE_EXTRA = 25,
-    parameter int SETTLE_MAX   = 44,
-    parameter int VOTE_LOG2M   = 2
-) (
+module cal_sar (
     input  logic       clk,
     input  logic       en,
     input  logic       cal_en,
@@ -61,11 +45,7 @@ module cal_sar #(
   // ---------------------------------------------------------------------------
   logic       rst_q, ready_q;
   logic [5:0] dac_q;
-  cal_sar_core #(
-      .RST_MIN(RST_MIN), .RST_OK_N(RST_OK_N), .RST_MAX(RST_MAX), .AGREE_TOL(AGREE_TOL),
-      .SEARCH_GAP(SEARCH_GAP), .SETTLE_EXTRA(SETTLE_EXTRA), .SETTLE_MAX(SETTLE_MAX),
-      .VOTE_LOG2M(VOTE_LOG2M)
-  ) u_core (
+  cal_sar_core u_core (
       .gclk   (gclk),
       .arst_n (en_sync[1]),
       .cal_en (cal_en),
@@ -98,6 +78,13 @@ endmodule
 // ---------------------------------------------------------------------------
 // Sequencer
 // ---------------------------------------------------------------------------
+// Counts are in CLK cycles of 10 ns.  RST_MIN holds the reset until the filters
+// bypassed while RST is high hold settled lines (400 ns at ff_1p32_85); the
+// coarse searches and SETTLE_EXTRA wait out the release's tail, and SETTLE_MAX
+// bounds that wait at 2.6 Rf*Cf at ss_1p08_m20; each vote round is 16
+// decisions, and the two rounds span two Rf*Cf at ss_1p08_m20.  Two searches
+// must agree exactly: within 1 LSB, two noisy searches 120 ns apart agreed on a
+// tail that moved 2 LSB between them (logic bench, scenario slow, seed 17).
 module cal_sar_core #(
     parameter int RST_MIN      = 40,
     parameter int RST_OK_N     = 4,

@@ -30,12 +30,14 @@ datasheet.
                                   StrongARM + SR latch, gated by PWR -> HIT
  IREF (follows EN), EN, RST, PWR --> bias: IREF device, lines, power-down switches
  CLK, EN, HIT, CAL_EN --> cal_sar (SystemVerilog, d_cosim) --> dac[5:0], READY, PWR, RST
+                          sequencer on a rail that logic_switch cuts in sleep
 ```
 
 Signs: a hit is electrons (conventional current out of IN); CSAOUT and AOUT rise; HIT = 1 when
 AOUT > VTH (+ trim). Blocks, one hand-written SPICE subcircuit a file, are in `blocks/`
-(`csa`, `stage3`, `core`, `shifter`, `bias`, `disc`, `dac`, `channel`; the Rg code table is
-`blocks/rg_codes.tcl`); the logic is `rtl/cal_sar.sv`; the model is `model/nuthatch.sv`;
+(`csa`, `stage3`, `core`, `shifter`, `bias`, `disc`, `dac`, `channel`, and `logic_switch`, the
+supply switch of the logic's sequencer; the Rg code table is `blocks/rg_codes.tcl`); the logic
+is `rtl/cal_sar.sv`; the model is `model/nuthatch.sv`;
 benches are in `benches/`; the core's layout script is `layout/core.tcl`; the logic's flow script
 is `flow/flow.tcl`. In the benches every digital input reaches the channel from a source with
 50-80 ps edges through a driver's output resistance, 200 ohm on CLK and 300 ohm on the others
@@ -48,7 +50,8 @@ Every row of the specification, from the CI run (`.ci/run`, which calls `make te
 read from the make test run of commit 9ca91e6 (the same wake bench, logic and blocks), and the
 model's rows, which the CI run lost to a time-out at one corner, keep the make test run of commit
 f5d16cd (a signoff sim of the model bench at ff_1p32_85 on commit 74eb068 gave the same 0.40 %
-and 2.31 ns). The CPU time below is that of the CI run of commit 74eb068. The corners are tt, ss_1p08_m20, ss_1p08_85, ff_1p32_m20 and
+and 2.31 ns); sleep_current and the flow's rows, which the logic's supply switch changed, are
+from the CI run of commit 159df5a. The CPU time below is that of the CI run of commit 74eb068. The corners are tt, ss_1p08_m20, ss_1p08_85, ff_1p32_m20 and
 ff_1p32_85. The core is simulated from its extraction (Magic's, C only, parallel fingers merged:
 `layout/extract.tcl`) in the rise, noise, wake, power and model benches; the other blocks are not
 drawn, so signoff says "on the schematic". `doc/datasheet.md` gives the margins, the sources and
@@ -69,12 +72,12 @@ the runs.
 | dispersion: threshold after calibration, sigma of 24 samples | <= 400 e- | 275 e- (two samples run again after a solver stall) | tt | met |
 | dispersion_raw: before calibration (code 32), printed | none | 3920 e- (make test run of 9ca91e6) | tt | printed |
 | active_power, after READY, trim at code 32 | <= 6 mW | 4.68 mW | tt | met |
-| sleep_current, CLK running, clock gate included | <= 5 uA | 3.25 uA (1.21 at tt) | ff_1p32_85 | met |
+| sleep_current, CLK running, every cell of the logic included | <= 5 uA | 3.37 uA (1.22 at tt) | ff_1p32_85 | met |
 | model_rise: the model's rise against the transistors', 1 pF | <= 15 % | 6.9 % (0.4 at best) | ss_1p08_m20 | met (model) |
 | logic_bench: failures of the self-checking bench | 0 | 0 | RTL | met |
 | logic_reset: unknown outputs after reset and in sleep | 0 | 0 | RTL | met |
 | flow_violations: routing and antenna | 0 | 0 | stock ORFS flow | met |
-| flow_setup, flow_hold: worst slack, slow and fast, 5 % derate | >= 0 ns | 0.789 ns, 0.063 ns | slow, fast | met |
+| flow_setup, flow_hold: worst slack, slow and fast, 5 % derate | >= 0 ns | 0.673 ns, 0.064 ns | slow, fast | met |
 
 The drawn core's own configuration, from the same run, is signed off (SIGNOFF PASS): zero DRC
 errors in the kit's KLayout deck, 69 devices and 10 ports matched by netgen, an area of
@@ -138,11 +141,13 @@ or missed, and a row limited to other corners is printed as not judged there.
 The other targets: `make rtl` (the logic for d_cosim), `make unit` (the known-answer tests of the
 project's own measurement code, `tests/*.test`), `make flow` (the logic through the stock flow,
 about 4 minutes), `make core-png`, `make crossings` (each block's shortest bench at the four
-corner crossings, doc/crossings.md), and three records too long for CI, each written to `doc/`
+corner crossings, doc/crossings.md), and the records too long for CI, each written to `doc/`
 with the run that made it: `make enc-map` (ENC against Cd and code on transistors, 72 points
 three at a time, 23 minutes with other runs beside it), `make dispersion-model` (1000 model
 channels beside the 24 transistor samples), `make wake-mismatch` (the wake bench at
-ss_1p08_m20 over 8 mismatch samples, four at a time, doc/wake_mismatch.md) and `make plots` (the
+ss_1p08_m20 over 8 mismatch samples, four at a time, doc/wake_mismatch.md), `make logic-rail`
+(the whole logic on the kit's transistor cells at wake-up, its switched rail against the reset's
+release at two corners, about 5 minutes, doc/logic_rail.md) and `make plots` (the
 datasheet's plots, with Debian's gnuplot). `make logic-cases` writes the logic bench's sample
 streams in `tests/cases` from the RTL.
 

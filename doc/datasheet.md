@@ -38,8 +38,10 @@ The analog channel is the subcircuit `channel` (`blocks/channel.spice`). Its por
 | `d0`..`d5` | digital in | trim code from the logic; code 32 is the centre |
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
 
-The logic is the module `cal_sar` (`rtl/cal_sar.sv`, synthesisable, with the kit's clock gate
-sg13g2_lgcp_1). Its ports:
+The logic is the module `cal_sar` (`rtl/cal_sar.sv`, synthesisable, with the kit's clock gates
+sg13g2_lgcp_1 and its cells as output clamps). Its sequencer, `cal_sar_core`, sits on a rail
+that a supply switch beside the logic cuts while EN is low (`blocks/logic_switch.spice`,
+section 9). Its ports:
 
 | port | direction | function |
 |---|---|---|
@@ -91,7 +93,9 @@ The table holds every row of the specification from the CI run (`.ci/run`, which
 `make test`) of commit 4156f85 on a clean clone, 2026-12-24, except the wake rows, read from the make test run of commit 9ca91e6 (the same wake bench, logic
 and blocks), and the model's rows, which that run lost to a time-out at one corner
 (doc/failures.md, entry 35): they keep the make test run of commit f5d16cd, and a signoff sim of
-the model bench at ff_1p32_85 on commit 74eb068 gave the same 0.40 % and 2.31 ns.
+the model bench at ff_1p32_85 on commit 74eb068 gave the same 0.40 % and 2.31 ns. sleep_current
+and the flow's rows, which the logic's supply switch changed, are from the CI run of commit
+159df5a.
 Figures are from the transistor benches with the core as its C-only extraction (Magic, parallel
 fingers merged) and the other blocks as schematics, except model_rise (the real-number model
 against transistors) and the logic's rows (RTL and the stock flow). Margin is to the limit at
@@ -112,13 +116,13 @@ the worst corner.
 | dispersion: threshold after calibration | <= 400 e- | 275 e- (24 samples) | tt | 125 e- | transistors, mismatch |
 | dispersion_raw: before calibration, printed | none | 3920 e- | tt | | transistors, mismatch |
 | active_power | <= 6 mW | 4.68 mW | tt | 1.32 mW | transistors |
-| sleep_current, CLK running | <= 5 uA | 3.25 uA | ff_1p32_85 | 1.75 uA | transistors, kit clock gate |
+| sleep_current, CLK running | <= 5 uA | 3.37 uA (1.22 at tt) | ff_1p32_85 | 1.63 uA | transistors, every cell of the logic |
 | model_rise: model against transistors, 1 pF | <= 15 % | 6.9 % | ss_1p08_m20 | 8.1 % | model |
 | logic_bench: failures of the self-checking bench | 0 | 0 | | | RTL around the model |
 | logic_reset: unknown outputs in Icarus | 0 | 0 | | | RTL |
 | flow_violations: routing and antenna | 0 | 0 | | | stock ORFS flow |
-| flow_setup: worst setup slack, slow and fast | >= 0 ns | 0.789 ns | slow | 0.789 ns | stock ORFS flow |
-| flow_hold: worst hold slack, slow and fast | >= 0 ns | 0.063 ns | fast | 0.063 ns | stock ORFS flow |
+| flow_setup: worst setup slack, slow and fast | >= 0 ns | 0.673 ns | slow | 0.673 ns | stock ORFS flow |
+| flow_hold: worst hold slack, slow and fast | >= 0 ns | 0.064 ns | fast | 0.064 ns | stock ORFS flow |
 
 The drawn core's own configuration (`signoff/core.toml`) is signed off in the same run: zero DRC
 errors in the kit's KLayout deck, an LVS match by netgen (69 devices, 10 ports), and a CSAOUT
@@ -278,29 +282,54 @@ was not rerun on this one.
 
 Active power is the channel's supply over 200 ns after READY with the trim at code 32 (power
 bench, tt): 4.68 mW, the logic's first clock gate and its load on the running clock included;
-the follower's 0.65 mA is 0.78 mW of it. In sleep the channel draws 3.25 uA at ff_1p32_85
-(1.21 uA at tt) with CLK running, against 2.70 uA in the make test run of commit 09c4e98, before
-the follower was widened and shortened (section 11.3). The kit's clock gate, simulated from its
-transistor netlist on that clock, is about 1.4 uA of it: the same corner gave 1.25 uA without the
-gate (CI run of commit c3bd753).
+the follower's 0.65 mA is 0.78 mW of it.
 
-The logic's own power comes from the stock flow (flow bench, OpenSTA at typ with its default
-activity, every flop clocked as during the calibration): 1.53 mW, 0.54 mW of it the clock. After READY a second clock
-gate stops the sequencer, and only the synchroniser's two flops and the gates see the clock. Its
-leakage at the slow 125 C Liberty is 0.80 uA (0.86 uW), beside the channel's 3.25 uA. The kit has
-no Liberty at 85 C, so this figure stands for the gated flops in sleep as the architecture asks;
-it is an estimate at ff_1p32_85, not a strict bound, since the fast process leaks more at a lower
-temperature.
+In sleep, with CLK running, the channel and its logic draw 3.37 uA at ff_1p32_85 and 1.22 uA at
+tt (power bench, CI run of commit 159df5a). The table below splits the figure at ff_1p32_85.
+
+| part | current | how it is simulated |
+|---|---|---|
+| channel, with the logic's first clock gate | 3.25 uA | transient; the gate from the kit's transistor netlist on the running CLK |
+| the logic's other cells and its supply switch | 0.12 uA | one operating point of every cell from the kit's transistor netlists |
+| total | 3.37 uA | sleep_current, limit 5 uA |
+
+The logic's cells are yosys's mapping of `rtl/cal_sar.sv` to the kit's cells
+(`benches/power_logic.tcl`, `benches/cellnet.tcl`). In sleep only the clock gate, the EN
+synchroniser and the output clamps (13 cells besides the gate) stay on VDD. The sequencer's 682
+cells sit on a rail that a thick-oxide PMOS (2880u/0.45u, `blocks/logic_switch.spice`) cuts while
+EN is low; that rail falls to 2.8 mV. On VDD the same cells drew 4.03 uA at this corner
+(signoff sim of the power bench on commit b0571e6; doc/failures.md, entry 38).
+
+At wake-up EN opens the switch at once, and the EN synchroniser holds the sequencer's reset
+until the second falling edge of the gated clock. The figures below are from `make logic-rail`
+(doc/logic_rail.md, commit 159df5a), which simulates every cell of the logic from the kit's
+transistor netlists from sleep through the reset's earliest release.
+
+| figure | ss_1p08_m20 | ff_1p32_m20 |
+|---|---|---|
+| EN to the switched rail within 5 % of VDD | 8.0 ns | 3.3 ns |
+| EN to the sequencer's reset release | 16.7 ns | 16.0 ns |
+| peak supply current while the rail comes up | 3.6 mA | 10.4 mA |
+| lowest switched rail after the release, below VDD | 31 mV | 44 mV |
+
+The outputs hold their sleep values before EN and their reset values after the release at both
+corners. The flow times the sequencer at its Liberty's supply, without the switch's droop.
+
+The logic's own power awake comes from the stock flow (flow bench, OpenSTA at typ with its
+default activity, every flop clocked as during the calibration): 143 uW, 115 uW of it the clock
+(CI run of commit 159df5a). After READY a second clock gate stops the sequencer, and only the
+synchroniser's two flops and the gates see the clock.
 
 The areas are below:
 
 | block | area | source |
 |---|---|---|
 | core (charge amplifier and third stage) | 163.0 x 138.1 um (22506 um2) | `layout/core.tcl`, signoff/core.toml |
-| logic, standard cells | 14209 um2 (1150 cells, 78 flops) | flow bench |
-| logic, placed core / die | 23515 / 36493 um2 | flow bench |
+| logic, standard cells | 13086 um2 (1044 cells, 75 flops) | flow bench, CI run of commit 159df5a |
+| logic, placed core / die | 21865 / 33834 um2 | flow bench, CI run of commit 159df5a |
 
-The shifter, bias, discriminator and DAC are not drawn yet.
+The shifter, bias, discriminator, DAC and the logic's supply switch are not drawn yet, and the
+flow lays the logic out on one supply net, without the sequencer's switched rail.
 
 ![core layout](../layout/core.png)
 
@@ -548,4 +577,5 @@ The run's CPU time is in the README [S5]. Not rerun on this sequence: the corner
 (doc/crossings.md, run on commit f5d16cd, where one crossing's 5 pF baseline drift sat on its
 0.1 mV bound: doc/failures.md, entry 29), the model's dispersion record (section 8) and
 `make wake-mismatch`, which holds READY within 1.5 us at ss_1p08_m20 over 8 mismatch samples
-and has no record yet.
+and has no record yet. The logic's supply switch is not drawn, the flow's layout has no switched
+rail, and the flow's timing leaves out the switch's droop (section 9).

@@ -440,3 +440,21 @@ so and gives no figure.
 - Fix: the first retry runs at reltol 2e-4: sample 2's calibration then ran through, at code 33
   with the trip point 0.36 mV from balance (a hand run of its retry deck). A first retry with
   first-order Gear alone crashed ngspice after the run ("corrupted size").
+
+## 38. The logic leaked 4 uA in sleep, outside the power bench (power bench)
+- What: sleep_current read 3.25 uA at ff_1p32_85 with only the logic's first clock gate on
+  transistors. With every cell of the logic taken from the kit's transistor netlists (yosys's
+  mapping, 694 cells, one operating point asleep), the same corner read 7.28 uA against the 5 uA
+  of the row (signoff sim of the power bench on commit b0571e6): the channel and the clock gate
+  3.25 uA, the logic's other cells 4.03 uA.
+- Cause: the logic stayed on VDD in sleep, and at the fast process and 85 C its thin-oxide cells
+  leak far more than the slow 125 C Liberty gives; the datasheet had set that Liberty figure
+  beside the row's, not in it. The power bench ran the logic under d_cosim, which draws no
+  supply current.
+- Fix: the sequencer (682 cells) sits on a rail that a thick-oxide PMOS switch cuts in sleep
+  (blocks/logic_switch.spice); the clock gate, the EN synchroniser and the output clamps stay on
+  VDD, and the synchroniser holds the sequencer's reset while its rail comes up. The power
+  bench's operating point keeps every cell of the logic on transistors (benches/power_logic.tcl).
+  sleep_ua is 3.37 uA at ff_1p32_85, the logic 0.12 uA of it, with the switched rail at 2.8 mV
+  (CI run of commit 159df5a); the rail is up 8.0 ns after EN at ss_1p08_m20, 8.7 ns before the
+  reset's earliest release (doc/logic_rail.md). Met at the first attempt.
