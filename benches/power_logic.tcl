@@ -87,6 +87,10 @@ foreach {name var} {logic_sleep_ua logic vddl_mv vddl} {
 # ---------------------------------------------------------------------------
 set on  [regexp -all -line {^X\S+ .* VDD VSS sg13g2_} [lindex [regexp -inline {\.subckt cal_sar .*?\.ends} $cells] 0]]
 set off [regexp -all -line {^X\S+ .* VDD VSS sg13g2_} [lindex [regexp -inline {\.subckt cal_sar_core.*?\.ends} $cells] 0]]
+# an empty domain or a zero current is a netlist that lost its cells, not a pass
+if {$on == 0 || $off == 0} { fail "no cells in the always-on part ($on) or the sequencer ($off)" }
+if {![regexp -line {^X\S+ .* VDDL VSS cal_sar_core} $cells]} { fail "the sequencer is not on the switched rail" }
+if {$logic <= 0} { fail "logic_sleep_ua is $logic, not a leakage" }
 puts "power_logic: on transistors $on always-on cells besides the clock gate, $off switched cells;\
       switched rail [format %.1f $vddl] mV in sleep"
 puts "logic_sleep_ua = [format %.4f $logic]"
